@@ -1,0 +1,1 @@
+"""rhotank 2.45 GHz LC VCO"""
