@@ -5,12 +5,21 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+CONFIG := signoff/rhotank.toml
 CELLS := vco_pair vco_tank vco_bias vco_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test check clean
+.PHONY: all setup netlist sim test check clean
 
 all: netlist
+
+# Install the Python packages once
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -20,14 +29,16 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) $<
 	@test -s $@
 
-sim: netlist
-	signoff sim signoff/rhotank.toml osc --corner tt
+# Main job: the VCO at typical
+sim: setup netlist
+	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) current --corner tt
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: setup
+	$(PYTHON) -m pytest -v tests
 
-check: netlist
-	signoff run signoff/rhotank.toml
+check: setup netlist
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

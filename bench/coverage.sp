@@ -1,0 +1,22 @@
+rhotank coverage at the code and tuning extremes
+.param band=0 bias=4 vtune_v=1.0 en_start=1 t_en=1n kick=0.5m
+.include bench/fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ind_p) v(ind_n)
+
+* Lowest code at the highest tuning voltage
+tran 2p 45n 25n 2p
+wrdata coverage_low.txt v(ind_p) v(ind_n)
+
+* Highest code at the lowest tuning voltage
+alterparam band=15
+alterparam vtune_v=0.2
+reset
+tran 2p 45n 25n 2p
+wrdata coverage_high.txt v(ind_p) v(ind_n)
+.endc
+.end

@@ -1,0 +1,60 @@
+* rhotank bench fixture
+
+* The including deck sets band, bias, vtune_v, en_start, t_en and kick before this file.
+* Bits of the band and bias codes
+.param band0_v={vdd*(band-2*floor(band/2))}
+.param band1_v={vdd*(floor(band/2)-2*floor(band/4))}
+.param band2_v={vdd*(floor(band/4)-2*floor(band/8))}
+.param band3_v={vdd*(floor(band/8)-2*floor(band/16))}
+.param bias0_v={vdd*(bias-2*floor(bias/2))}
+.param bias1_v={vdd*(floor(bias/2)-2*floor(bias/4))}
+.param bias2_v={vdd*(floor(bias/4)-2*floor(bias/8))}
+
+* Supplies; the dividers have their own so that idd is the macro's alone
+Vdd vdd 0 {vdd}
+Vdiv vdd_div 0 {vdd}
+
+* Tuning line through the loop filter
+Vtune tune_source 0 {vtune_v}
+Rtune tune_source vtune 10k
+Ctune vtune 0 10p
+
+* Reference current from vdd, with the source's own impedance
+Iref vdd iref 50u
+Riref vdd iref 1Meg
+Ciref iref 0 1p
+
+* Digital pins through 1 kohm with 100 ps edges
+Vband0 band0_source 0 {band0_v}
+Vband1 band1_source 0 {band1_v}
+Vband2 band2_source 0 {band2_v}
+Vband3 band3_source 0 {band3_v}
+Vbias0 bias0_source 0 {bias0_v}
+Vbias1 bias1_source 0 {bias1_v}
+Vbias2 bias2_source 0 {bias2_v}
+Ven en_source 0 pwl(0 {en_start*vdd} {t_en} {en_start*vdd} {t_en+100p} {vdd})
+Rband0 band0_source band0 1k
+Rband1 band1_source band1 1k
+Rband2 band2_source band2 1k
+Rband3 band3_source band3 1k
+Rbias0 bias0_source bias0 1k
+Rbias1 bias1_source bias1 1k
+Rbias2 bias2_source bias2 1k
+Ren en_source en 1k
+
+* Differential kick at the tank pins
+* Benches other than start-up run enabled from the operating point and start
+* the oscillation with this 0.1 ns pulse, so they reach steady state in a few
+* tens of cycles. Start-up runs with kick=0.
+Ikick ind_n ind_p pwl(0 0 0.2n 0 0.25n {kick} 0.35n {kick} 0.4n 0)
+
+* Macro and its divider loads
+Xdut vdd 0 vtune iref band0 band1 band2 band3 bias0 bias1 bias2 en out_p out_n ind_p ind_n rhotank
+Xdiv_p out_p div_p vdd_div 0 tspc_div2
+Xdiv_n out_n div_n vdd_div 0 tspc_div2
+
+.include spice/rhotank.spice
+.include spice/vco_core.spice
+.include spice/inductor.spice
+.include bench/loads/tspc_div2.spice
+.options method=gear reltol=1e-4

@@ -1,0 +1,15 @@
+rhotank oscillation at the centre codes
+.param band=8 bias=4 vtune_v=0.6 en_start=1 t_en=1n kick=0.5m
+.include bench/fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ind_p) v(ind_n) v(out_p) v(out_n) v(div_p)
+
+* Keep the last 20 ns, well past the growth that the kick starts
+tran 2p 45n 25n 2p
+wrdata osc.txt v(ind_p) v(ind_n) v(out_p) v(out_n) v(div_p)
+.endc
+.end

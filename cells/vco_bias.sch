@@ -1,0 +1,523 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vco_bias} -400 -1560 0 0 0.5 0.5 {}
+T {Control inverters} 0 -1560 0 0 0.35 0.35 {}
+T {Small inverters that drive
+only switch gates} 40 -1250 0 0 0.2 0.2 {}
+T {Reference diode, 15 - code units} 0 -1140 0 0 0.35 0.35 {}
+T {Base array of 8 units. At 0.27u MN
+lands at 0.60 mA at code 4, where
+0.18u gave 0.66 mA} 40 -950 0 0 0.2 0.2 {}
+T {Group of 4, same unit} 440 -950 0 0 0.2 0.2 {}
+T {Source switch, full vdd drive.
+4u per unit keeps MN within 0.4%
+of a plain diode at every corner} 440 -770 0 0 0.2 0.2 {}
+T {Enable} 1700 -1140 0 0 0.35 0.35 {}
+T {Gate to drain switch. It carries
+only the charging current at enable
+and has no DC drop} 1740 -950 0 0 0.2 0.2 {}
+T {Holds vbn and the MN gate
+at vss while disabled} 1740 -770 0 0 0.2 0.2 {}
+T {Dummy diode for en = 0} 2600 -1140 0 0 0.35 0.35 {}
+T {Same switch pair as the
+reference diode} 2640 -950 0 0 0.2 0.2 {}
+T {Eleven units hold the pin at the
+code 4 vbn while disabled} 3040 -770 0 0 0.2 0.2 {}
+T {Copy of the reference, same switched groups} 0 -640 0 0 0.35 0.35 {}
+T {Stacks of 4 units carry 0.19 of a
+unit current. Two stacks stand
+for the 8-unit base} 40 -450 0 0 0.2 0.2 {}
+T {One stack of 4 for group 4} 840 -450 0 0 0.2 0.2 {}
+T {Carries below 1 uA with
+under 1 mV of drop} 840 -270 0 0 0.2 0.2 {}
+T {Stack of 8 is half a stack
+of 4, for group 2} 1240 -450 0 0 0.2 0.2 {}
+T {Stack of 16 is a quarter,
+for group 1} 1640 -450 0 0 0.2 0.2 {}
+T {vvar generator} 0 -140 0 0 0.35 0.35 {}
+T {Mirror unit 2u/2u, 1.2 uA each.
+L = 2u for output resistance
+with 0.5 V of headroom} 40 50 0 0 0.2 0.2 {}
+T {Six units feed the level
+and the replica} 440 50 0 0 0.2 0.2 {}
+T {One unit sets the
+replica current} 840 50 0 0 0.2 0.2 {}
+T {Level diode. At 6 uA in 2u/8u its VGS
+follows the replica offset from V_mid
+over ss cold, tt and ff hot, so vc stays
+within 10 mV of 0.6 V. An rppd level here
+moved vc from 0.53 to 0.66 V over the
+resistor corners} 1240 50 0 0 0.2 0.2 {}
+T {Replica of the varactor, L = 0.5u
+and 2u fingers with source and well
+on the level. Three fingers at 0.4 uA
+each sit near the C-V midpoint} 1740 50 0 0 0.2 0.2 {}
+T {Sink pair in weak inversion, saturated
+down to the 0.14 V of vvar at ss cold} 2240 50 0 0 0.2 0.2 {}
+T {1 pF bypass, the varactor
+gate resistors return here} 3040 50 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -1400 0 0 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} -400 -1360 0 0 {name=p_vss lab=vss}
+C {devices/ipin.sym} -400 -1320 0 0 {name=p_iref lab=iref}
+C {devices/ipin.sym} -400 -1280 0 0 {name=p_en lab=en}
+C {devices/ipin.sym} -400 -1240 0 0 {name=p_bias0 lab=bias0}
+C {devices/ipin.sym} -400 -1200 0 0 {name=p_bias1 lab=bias1}
+C {devices/ipin.sym} -400 -1160 0 0 {name=p_bias2 lab=bias2}
+C {devices/opin.sym} -400 -1120 0 0 {name=p_vbn lab=vbn}
+C {devices/opin.sym} -400 -1080 0 0 {name=p_vvar lab=vvar}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1450 0 0 {name=MENB_P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -1480 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 -1420 0 1 {name=l2 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 80 -1450 0 0 {name=l3 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 120 -1450 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1300 0 0 {name=MENB_N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -1330 0 1 {name=l5 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 120 -1270 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 -1300 0 0 {name=l7 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 120 -1300 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -1450 0 0 {name=MB0N_P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -1480 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 -1420 0 1 {name=l10 sig_type=std_logic lab=b0n}
+C {devices/lab_pin.sym} 480 -1450 0 0 {name=l11 sig_type=std_logic lab=bias0}
+C {devices/lab_pin.sym} 520 -1450 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1300 0 0 {name=MB0N_N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -1330 0 1 {name=l13 sig_type=std_logic lab=b0n}
+C {devices/lab_pin.sym} 520 -1270 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 -1300 0 0 {name=l15 sig_type=std_logic lab=bias0}
+C {devices/lab_pin.sym} 520 -1300 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1450 0 0 {name=MB1N_P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -1480 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 -1420 0 1 {name=l18 sig_type=std_logic lab=b1n}
+C {devices/lab_pin.sym} 880 -1450 0 0 {name=l19 sig_type=std_logic lab=bias1}
+C {devices/lab_pin.sym} 920 -1450 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1300 0 0 {name=MB1N_N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -1330 0 1 {name=l21 sig_type=std_logic lab=b1n}
+C {devices/lab_pin.sym} 920 -1270 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 -1300 0 0 {name=l23 sig_type=std_logic lab=bias1}
+C {devices/lab_pin.sym} 920 -1300 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1450 0 0 {name=MB2N_P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -1480 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 -1420 0 1 {name=l26 sig_type=std_logic lab=b2n}
+C {devices/lab_pin.sym} 1280 -1450 0 0 {name=l27 sig_type=std_logic lab=bias2}
+C {devices/lab_pin.sym} 1320 -1450 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -1300 0 0 {name=MB2N_N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -1330 0 1 {name=l29 sig_type=std_logic lab=b2n}
+C {devices/lab_pin.sym} 1320 -1270 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 -1300 0 0 {name=l31 sig_type=std_logic lab=bias2}
+C {devices/lab_pin.sym} 1320 -1300 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1000 0 0 {name=MD[7:0]
+l=0.13u
+w=0.27u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -1030 0 1 {name=l33 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 120 -970 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 -1000 0 0 {name=l35 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 120 -1000 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1000 0 0 {name=MG4[3:0]
+l=0.13u
+w=0.27u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -1030 0 1 {name=l37 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 520 -970 0 1 {name=l38 sig_type=std_logic lab=g4}
+C {devices/lab_pin.sym} 480 -1000 0 0 {name=l39 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 520 -1000 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -820 0 0 {name=MS4
+l=0.13u
+w=16u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -850 0 1 {name=l41 sig_type=std_logic lab=g4}
+C {devices/lab_pin.sym} 520 -790 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 -820 0 0 {name=l43 sig_type=std_logic lab=b2n}
+C {devices/lab_pin.sym} 520 -820 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1000 0 0 {name=MG2[1:0]
+l=0.13u
+w=0.27u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -1030 0 1 {name=l45 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 920 -970 0 1 {name=l46 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 880 -1000 0 0 {name=l47 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 920 -1000 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -820 0 0 {name=MS2
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -850 0 1 {name=l49 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 920 -790 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 -820 0 0 {name=l51 sig_type=std_logic lab=b1n}
+C {devices/lab_pin.sym} 920 -820 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -1000 0 0 {name=MG1
+l=0.13u
+w=0.27u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -1030 0 1 {name=l53 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1320 -970 0 1 {name=l54 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1280 -1000 0 0 {name=l55 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1320 -1000 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -820 0 0 {name=MS1
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -850 0 1 {name=l57 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1320 -790 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 -820 0 0 {name=l59 sig_type=std_logic lab=b0n}
+C {devices/lab_pin.sym} 1320 -820 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1000 0 0 {name=MTN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -1030 0 1 {name=l61 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1820 -970 0 1 {name=l62 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1780 -1000 0 0 {name=l63 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1820 -1000 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1000 0 0 {name=MTP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -1030 0 1 {name=l65 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 2220 -970 0 1 {name=l66 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2180 -1000 0 0 {name=l67 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2220 -1000 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -820 0 0 {name=MOFF
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -850 0 1 {name=l69 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1820 -790 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 -820 0 0 {name=l71 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1820 -820 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -1000 0 0 {name=MQN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -1030 0 1 {name=l73 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 2720 -970 0 1 {name=l74 sig_type=std_logic lab=dg}
+C {devices/lab_pin.sym} 2680 -1000 0 0 {name=l75 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2720 -1000 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1000 0 0 {name=MQP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3120 -1030 0 1 {name=l77 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 3120 -970 0 1 {name=l78 sig_type=std_logic lab=dg}
+C {devices/lab_pin.sym} 3080 -1000 0 0 {name=l79 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 3120 -1000 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -820 0 0 {name=MQD
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -850 0 1 {name=l81 sig_type=std_logic lab=dg}
+C {devices/lab_pin.sym} 2720 -790 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 -820 0 0 {name=l83 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2720 -820 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -820 0 0 {name=MDM[10:0]
+l=0.13u
+w=0.27u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3120 -850 0 1 {name=l85 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 3120 -790 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3080 -820 0 0 {name=l87 sig_type=std_logic lab=dg}
+C {devices/lab_pin.sym} 3120 -820 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -500 0 0 {name=MC8A[3:0]
+l=0.13u
+w=0.27u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -530 0 1 {name=l89 sig_type=std_logic lab=pg,s8a[2:0]}
+C {devices/lab_pin.sym} 120 -470 0 1 {name=l90 sig_type=std_logic lab=s8a[2:0],vss}
+C {devices/lab_pin.sym} 80 -500 0 0 {name=l91 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 120 -500 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -500 0 0 {name=MC8B[3:0]
+l=0.13u
+w=0.27u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -530 0 1 {name=l93 sig_type=std_logic lab=pg,s8b[2:0]}
+C {devices/lab_pin.sym} 520 -470 0 1 {name=l94 sig_type=std_logic lab=s8b[2:0],vss}
+C {devices/lab_pin.sym} 480 -500 0 0 {name=l95 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 520 -500 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MC4[3:0]
+l=0.13u
+w=0.27u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -530 0 1 {name=l97 sig_type=std_logic lab=pg,s4[2:0]}
+C {devices/lab_pin.sym} 920 -470 0 1 {name=l98 sig_type=std_logic lab=s4[2:0],c4}
+C {devices/lab_pin.sym} 880 -500 0 0 {name=l99 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 920 -500 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -320 0 0 {name=MCS4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -350 0 1 {name=l101 sig_type=std_logic lab=c4}
+C {devices/lab_pin.sym} 920 -290 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 -320 0 0 {name=l103 sig_type=std_logic lab=b2n}
+C {devices/lab_pin.sym} 920 -320 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=MC2[7:0]
+l=0.13u
+w=0.27u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -530 0 1 {name=l105 sig_type=std_logic lab=pg,s2[6:0]}
+C {devices/lab_pin.sym} 1320 -470 0 1 {name=l106 sig_type=std_logic lab=s2[6:0],c2}
+C {devices/lab_pin.sym} 1280 -500 0 0 {name=l107 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1320 -500 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -320 0 0 {name=MCS2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -350 0 1 {name=l109 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} 1320 -290 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 -320 0 0 {name=l111 sig_type=std_logic lab=b1n}
+C {devices/lab_pin.sym} 1320 -320 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=MC1[15:0]
+l=0.13u
+w=0.27u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -530 0 1 {name=l113 sig_type=std_logic lab=pg,s1[14:0]}
+C {devices/lab_pin.sym} 1720 -470 0 1 {name=l114 sig_type=std_logic lab=s1[14:0],c1}
+C {devices/lab_pin.sym} 1680 -500 0 0 {name=l115 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1720 -500 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -320 0 0 {name=MCS1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -350 0 1 {name=l117 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} 1720 -290 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -320 0 0 {name=l119 sig_type=std_logic lab=b0n}
+C {devices/lab_pin.sym} 1720 -320 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPM[1:0]
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l122 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l123 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPL[5:0]
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l126 sig_type=std_logic lab=lvl}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l127 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPS
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l130 sig_type=std_logic lab=sg}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l131 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MNL
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l133 sig_type=std_logic lab=lvl}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l135 sig_type=std_logic lab=lvl}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPR
+l=0.5u
+w=6u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l137 sig_type=std_logic lab=lvl}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l138 sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l139 sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l140 sig_type=std_logic lab=lvl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MNK
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l141 sig_type=std_logic lab=sg}
+C {devices/lab_pin.sym} 2320 30 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l143 sig_type=std_logic lab=sg}
+C {devices/lab_pin.sym} 2320 0 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MNS
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -30 0 1 {name=l145 sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 2720 30 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l147 sig_type=std_logic lab=sg}
+C {devices/lab_pin.sym} 2720 0 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=CV
+model=cap_cmim
+w=25.8u
+l=25.8u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 3100 -30 0 1 {name=l149 sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 3100 30 0 1 {name=l150 sig_type=std_logic lab=vss}

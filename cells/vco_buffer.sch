@@ -1,0 +1,90 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {VCO output buffer} -120 -300 0 0 0.4 0.4 {}
+T {Coupling cap, about 51 fF. The gate keeps 75 to
+85 percent of the tank swing, and the tank sees
+9 to 14 fF through it.} -260 110 0 0 0.2 0.2 {}
+T {Self-bias, about 20.5 kohm. A longer strip costs
+gain at slow_cold through its own substrate
+capacitance. The bias settles within 2 ns of
+the supply ramp.} 20 160 0 0 0.2 0.2 {}
+T {P/N 3.0 puts the first trip point
+within 5 mV of vdd/2 at the five corners.} 400 -140 0 0 0.2 0.2 {}
+T {L = 0.18 um gives more current per gate
+area than 0.13 um near threshold at
+slow_cold. A wider pair pushes the tank
+load past 15 fF.} 400 60 0 0 0.2 0.2 {}
+T {P/N 2.5 centres the duty at tt.} 820 -140 0 0 0.2 0.2 {}
+T {Of the NMOS widths simulated from 0.5
+to 1 um, 0.75 um gives the most swing
+at slow_cold.} 820 60 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -250 -30 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 1100 0 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -250 -200 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} -250 200 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=C1
+model=cap_cmim
+w=5.8e-6
+l=5.8e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} -100 -30 0 0 {name=p5 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} -100 30 0 0 {name=p6 sig_type=std_logic lab=gate}
+C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=R1
+w=0.5e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 100 70 0 0 {name=p7 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 100 130 0 0 {name=p8 sig_type=std_logic lab=stage1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M2
+l=0.18u
+w=4.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=p9 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 320 -130 0 0 {name=p10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -100 0 0 {name=p11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -70 0 0 {name=p12 sig_type=std_logic lab=stage1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M1
+l=0.18u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 280 100 0 0 {name=p13 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 320 70 0 0 {name=p14 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 320 100 0 0 {name=p15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 130 0 0 {name=p16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=M4
+l=0.18u
+w=1.9u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 700 -100 0 0 {name=p17 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 740 -130 0 0 {name=p18 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 -100 0 0 {name=p19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 -70 0 0 {name=p20 sig_type=std_logic lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=M3
+l=0.18u
+w=0.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 700 100 0 0 {name=p21 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 740 70 0 0 {name=p22 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 740 100 0 0 {name=p23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 130 0 0 {name=p24 sig_type=std_logic lab=vss}

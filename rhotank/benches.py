@@ -1,0 +1,218 @@
+"""Figures of the rhotank benches"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rhotank import measure
+from rhotank.measure import MeasureError
+
+TANK = ("v(ind_p)", "v(ind_n)")
+FREQUENCY_CYCLES = 40
+OUTPUT_CYCLES = 40
+DIVIDER_CYCLES = 15
+SETTLED_CYCLES = 20
+KVCO_TUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
+KVCO_BIAS = (4, 0, 7)
+SUPPLY_RANGE = (1.08, 1.32)
+
+# Terminal nets of every sg13_lv device whose nodes can leave the rails.
+# Devices with all terminals between vss and vdd cannot exceed vdd, which is
+# below the 1.5 V rating, so they are not listed.
+PAIR = "xdut.xcore.xpair."
+TANK_CELL = "xdut.xcore.xtank."
+STRESSED_DEVICES = {
+    "MP": ("vdd", PAIR + "gate_p", "ind_p", "vdd"),
+    "MN": ("ind_n", PAIR + "gate_n", "0", "0"),
+    "MVP": ("vtune", TANK_CELL + "gate_vp", "vtune", "vtune"),
+    "MVN": ("vtune", TANK_CELL + "gate_vn", "vtune", "vtune"),
+    "MS0": (TANK_CELL + "unit_a0", TANK_CELL + "switch0", TANK_CELL + "unit_b0", "0"),
+    "MS3": (TANK_CELL + "unit_a3", TANK_CELL + "switch3", TANK_CELL + "unit_b3", "0"),
+}
+
+
+def run_folder():
+    """The bench's run folder, where the deck wrote its records."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    """The corner's supply voltage."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(text)
+
+
+def load(name):
+    return measure.read_wrdata(run_folder() / name)
+
+
+def vector(data, name):
+    if name not in data:
+        raise MeasureError(f"record has no vector {name}; it has {', '.join(data)}")
+    return data[name]
+
+
+def tank_frequency(data, cycles=FREQUENCY_CYCLES):
+    """Frequency of the differential tank voltage in hertz."""
+    differential = vector(data, TANK[0]) - vector(data, TANK[1])
+    return measure.frequency(data["time"], differential, level=0.0, cycles=cycles)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def osc(arguments):
+    data = load("osc.txt")
+    vdd = supply()
+    time = data["time"]
+    emit("freq_ghz", tank_frequency(data) / 1e9)
+
+    # Least swing of either output at the divider clock input
+    swings = {
+        name: measure.swing(time, vector(data, f"v({name})"), OUTPUT_CYCLES,
+                            level=vdd / 2).peak_to_peak
+        for name in ("out_p", "out_n")}
+    least, _ = measure.worst(swings, "min")
+    emit("swing_pct", 100.0 * least / vdd)
+
+    # Divider output against its clock
+    clock = measure.frequency(time, vector(data, "v(out_p)"), vdd / 2, OUTPUT_CYCLES)
+    divided = measure.frequency(time, vector(data, "v(div_p)"), vdd / 2, DIVIDER_CYCLES)
+    emit("divider_ratio", clock / divided)
+
+
+def coverage(arguments):
+    emit("freq_low_ghz", tank_frequency(load("coverage_low.txt")) / 1e9)
+    emit("freq_high_ghz", tank_frequency(load("coverage_high.txt")) / 1e9)
+
+
+def kvco(arguments):
+    worst_low, worst_high = [], []
+    for code in KVCO_BIAS:
+        frequencies = np.array([
+            tank_frequency(load(f"kvco_bias{code}_tune{tune:.1f}.txt"))
+            for tune in KVCO_TUNE])
+        slopes = np.abs(np.diff(frequencies) / np.diff(KVCO_TUNE)) / 1e6
+        emit(f"kvco_bias{code}_min_mhz_v", slopes.min())
+        emit(f"kvco_bias{code}_max_mhz_v", slopes.max())
+        worst_low.append(slopes.min())
+        worst_high.append(slopes.max())
+        if code == 4:
+            emit("vc_v", centre(frequencies))
+            emit("tuning_range_mhz", abs(frequencies[-1] - frequencies[0]) / 1e6)
+    emit("kvco_min_mhz_v", measure.worst(worst_low, "min")[0])
+    emit("kvco_max_mhz_v", measure.worst(worst_high, "max")[0])
+
+
+def centre(frequencies):
+    """Tune voltage at which the frequency is midway between its ends.
+
+    This is the centre of the swing-averaged C-V curve.
+    """
+    middle = 0.5 * (frequencies[0] + frequencies[-1])
+    order = np.argsort(frequencies)
+    if not np.all(np.diff(frequencies) < 0) and not np.all(np.diff(frequencies) > 0):
+        raise MeasureError(f"frequency is not monotonic in tune: {frequencies}")
+    return float(np.interp(middle, frequencies[order], np.array(KVCO_TUNE)[order]))
+
+
+def startup(arguments):
+    data = load("startup.txt")
+    differential = vector(data, TANK[0]) - vector(data, TANK[1])
+    settle = measure.settle_time(data["time"], differential, arguments.enable,
+                                 tolerance=0.1, settled_cycles=SETTLED_CYCLES,
+                                 level=0.0)
+    emit("startup_ns", settle * 1e9)
+
+
+def average_current(data, cycles):
+    """Supply current in amperes, averaged over whole tank periods."""
+    time = data["time"]
+    differential = vector(data, TANK[0]) - vector(data, TANK[1])
+    edges = measure.crossings(time, differential, 0.0, "rise")
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} rising crossings, {cycles + 1} needed")
+    start, stop = edges[-(cycles + 1)], edges[-1]
+    current = -vector(data, "i(vdd)")
+    fine = np.linspace(start, stop, 20 * cycles + 1)
+    return float(np.trapezoid(np.interp(fine, time, current), fine) / (stop - start))
+
+
+def current(arguments):
+    emit("idd_ma", average_current(load("current.txt"), FREQUENCY_CYCLES) * 1e3)
+
+    # The idle record has no oscillation, so it is averaged over its span
+    idle = load("current_idle.txt")
+    emit("idle_ua", -float(np.mean(vector(idle, "i(vdd)"))) * 1e6)
+
+
+def duty(arguments):
+    vdd = supply()
+    duties = {}
+    for record in ("centre", "lowest"):
+        data = load(f"duty_{record}.txt")
+        for name in ("out_p", "out_n"):
+            duties[f"{record}_{name}"] = measure.duty_cycle(
+                data["time"], vector(data, f"v({name})"), vdd / 2, OUTPUT_CYCLES)
+    low, low_key = measure.worst(duties, "min")
+    high, high_key = measure.worst(duties, "max")
+    emit("duty_min_pct", low)
+    emit("duty_max_pct", high)
+    print(f"# least at {low_key}, greatest at {high_key}")
+
+
+def pushing(arguments):
+    points = []
+    for record in ("low", "high"):
+        data = load(f"pushing_{record}.txt")
+        points.append((float(np.mean(vector(data, "v(vdd)"))), tank_frequency(data)))
+    (supply_low, low), (supply_high, high) = points
+    if supply_high - supply_low < 0.01:
+        raise MeasureError(f"supply steps {supply_low:.3f} and {supply_high:.3f} V are too close")
+    emit("pushing_mhz_v", abs(high - low) / (supply_high - supply_low) / 1e6)
+
+
+def stress(arguments):
+    largest = 0.0
+    where = ""
+    for record in ("stress_tune_high.txt", "stress_tune_low.txt"):
+        data = load(record)
+        zero = np.zeros_like(data["time"])
+        nets = {"0": zero}
+        for device, terminals in STRESSED_DEVICES.items():
+            waves = [nets[n] if n in nets else vector(data, f"v({n})") for n in terminals]
+            for i in range(4):
+                for j in range(i + 1, 4):
+                    value = float(np.max(np.abs(waves[i] - waves[j])))
+                    if value > largest:
+                        largest, where = value, f"{device} {record}"
+    emit("vmax_v", largest)
+    print(f"# largest at {where}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rhotank.benches")
+    parser.add_argument("bench", choices=[
+        "osc", "coverage", "kvco", "startup", "current", "duty", "pushing", "stress"])
+    parser.add_argument("--enable", type=float, default=5e-9,
+                        help="enable edge in seconds (startup)")
+    arguments = parser.parse_args(argv)
+    try:
+        globals()[arguments.bench](arguments)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
