@@ -9,9 +9,9 @@ T {Control inverters} 0 -1560 0 0 0.35 0.35 {}
 T {Small inverters that drive
 only switch gates} 40 -1250 0 0 0.2 0.2 {}
 T {Reference diode, 15 - code units} 0 -1140 0 0 0.35 0.35 {}
-T {Base array of 8 units. At 0.27u MN
-lands at 0.60 mA at code 4, where
-0.18u gave 0.66 mA} 40 -950 0 0 0.2 0.2 {}
+T {Base array of 8 units. At 0.27u the
+code 4 diode is MN/9.7, set for
+start-up gm at code 0} 40 -950 0 0 0.2 0.2 {}
 T {Group of 4, same unit} 440 -950 0 0 0.2 0.2 {}
 T {Source switch, full vdd drive.
 4u per unit keeps MN within 0.4%
