@@ -11,5 +11,12 @@ save v(ind_p) v(ind_n) v(out_p) v(out_n) v(div_p)
 * Keep the last 20 ns, well past the growth that the kick starts
 tran 2p 45n 25n 2p
 wrdata osc.txt v(ind_p) v(ind_n) v(out_p) v(out_n) v(div_p)
+
+* Lowest codes, where the tank swing is weakest
+alterparam band=0
+alterparam bias=0
+reset
+tran 2p 60n 40n 2p
+wrdata osc_lowest.txt v(ind_p) v(ind_n) v(out_p) v(out_n) v(div_p)
 .endc
 .end

@@ -76,7 +76,11 @@ names the pending entry that brings it.
      - moderate
      - Each tune point is its own operating point and transient. Benches other
        than start-up begin enabled at their operating point with a 0.1 ns
-       differential kick, which cut the osc transient from 89 s to 23 s.
+       differential kick. One osc transient of the macro, with first stand-in
+       bias and buffer netlists, was timed with ``signoff sim`` at tt before
+       the other benches were sized: 89 s with 1 ps steps over 100 ns, 45 s
+       with 2 ps steps (0.02% of frequency apart), and 23 s with 2 ps steps
+       over 45 ns from the kick (0.2% apart).
      - the whole signoff run's CPU time, recorded in the README
    * - 9
      - The ideal LC formula puts the resonance 0.5% high.
@@ -110,13 +114,16 @@ names the pending entry that brings it.
    * - 14
      - Duty and swing were never read at the codes with the weakest tank swing.
      - moderate
-     - The duty bench also runs band 0 and bias 0 and reports the worst.
-     - duty rows at all corners, centre and lowest codes
+     - The duty and osc benches also run band 0 and bias 0 and report the
+       worst of both code points.
+     - duty rows and output_swing at all corners, centre and lowest codes
    * - 15
      - The duty cycle was never simulated at sf and fs, where the buffer trip
        point moves most.
      - moderate
-     - A crossing run with mismatch at sf and fs.
+     - A crossing run of the macro with mismatch at sf and fs. The buffer
+       block bench alone, with 10 mismatch samples at sf and fs and 0.25 V
+       input, gave 49.5 to 50.6%.
      - pending (crossings)
    * - 16
      - The bank dividers drew their current through the band pins, so idd

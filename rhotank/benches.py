@@ -76,13 +76,17 @@ def osc(arguments):
     time = data["time"]
     emit("freq_ghz", tank_frequency(data) / 1e9)
 
-    # Least swing of either output at the divider clock input
-    swings = {
-        name: measure.swing(time, vector(data, f"v({name})"), OUTPUT_CYCLES,
-                            level=vdd / 2).peak_to_peak
-        for name in ("out_p", "out_n")}
-    least, _ = measure.worst(swings, "min")
+    # Least swing of either output at the divider clock input, at the centre
+    # and the lowest codes
+    swings = {}
+    for record, source in (("centre", data), ("lowest", load("osc_lowest.txt"))):
+        for name in ("out_p", "out_n"):
+            swings[f"{record}_{name}"] = measure.swing(
+                source["time"], vector(source, f"v({name})"), OUTPUT_CYCLES,
+                level=vdd / 2).peak_to_peak
+    least, where = measure.worst(swings, "min")
     emit("swing_pct", 100.0 * least / vdd)
+    print(f"# least swing at {where}")
 
     # Divider output against its clock
     clock = measure.frequency(time, vector(data, "v(out_p)"), vdd / 2, OUTPUT_CYCLES)
