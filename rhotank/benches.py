@@ -17,7 +17,6 @@ DIVIDER_CYCLES = 15
 SETTLED_CYCLES = 20
 KVCO_TUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
 KVCO_BIAS = (4, 0, 7)
-SUPPLY_RANGE = (1.08, 1.32)
 
 # Terminal nets of every sg13_lv device whose nodes can leave the rails.
 # Devices with all terminals between vss and vdd cannot exceed vdd, which is
@@ -203,15 +202,20 @@ def stress(arguments):
     print(f"# largest at {where}")
 
 
+BENCHES = {
+    "osc": osc, "coverage": coverage, "kvco": kvco, "startup": startup,
+    "current": current, "duty": duty, "pushing": pushing, "stress": stress,
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rhotank.benches")
-    parser.add_argument("bench", choices=[
-        "osc", "coverage", "kvco", "startup", "current", "duty", "pushing", "stress"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--enable", type=float, default=5e-9,
                         help="enable edge in seconds (startup)")
     arguments = parser.parse_args(argv)
     try:
-        globals()[arguments.bench](arguments)
+        BENCHES[arguments.bench](arguments)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
