@@ -8,10 +8,11 @@ T {VCO output buffer} -120 -300 0 0 0.4 0.4 {}
 T {Coupling cap, about 51 fF. The gate keeps 75 to
 85 percent of the tank swing, and the tank sees
 9 to 14 fF through it.} -260 110 0 0 0.2 0.2 {}
-T {Self-bias, about 20.5 kohm. A longer strip costs
-gain at slow_cold through its own substrate
-capacitance. The bias settles within 2 ns of
-the supply ramp.} 20 160 0 0 0.2 0.2 {}
+T {Self-bias, about 100 kohm. Through the inverter
+gain it loads the tank by way of C1; at 20 kohm
+it cost about 3 ns of start-up at freq_low. The
+longer strip adds substrate capacitance, and the
+swing at slow_cold still passes the rails.} 20 160 0 0 0.2 0.2 {}
 T {P/N 3.0 puts the first trip point
 within 5 mV of vdd/2 at the five corners.} 400 -140 0 0 0.2 0.2 {}
 T {L = 0.18 um gives more current per gate
@@ -36,7 +37,7 @@ C {devices/lab_pin.sym} -100 -30 0 0 {name=p5 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} -100 30 0 0 {name=p6 sig_type=std_logic lab=gate}
 C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=R1
 w=0.5e-6
-l=40e-6
+l=200e-6
 model=rppd
 body=vss
 spiceprefix=X

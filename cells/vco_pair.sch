@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} 700 -180 0 0 {name=l11 lab=gate_p}
 C {devices/lab_pin.sym} 700 -120 0 0 {name=l12 lab=ind_p}
 T {20 kohm, wRC of 80 at 2.2 GHz for a lead under 3 degrees; loads the tank by 0.05 mS} 740 -160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=CN model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=CN model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -330 0 0 {name=l13 lab=ind_p}
 C {devices/lab_pin.sym} 1100 -270 0 0 {name=l14 lab=gate_n}
-T {0.3 pF, about six times the MN gate} 1140 -310 0 0 0.2 0.2 {}
+T {0.22 pF, about four times the MN gate; a smaller CN lowers the MN gate swing and so the drain-gate stress} 1140 -310 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=RN w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=RN w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -180 0 0 {name=l15 lab=gate_n}
 C {devices/lab_pin.sym} 1100 -120 0 0 {name=l16 lab=vbn}
-T {5 kohm, wRC of 21 at 2.2 GHz; kept low because gm times RN CN slows the start-up common mode} 1140 -160 0 0 0.2 0.2 {}
+T {6.8 kohm, wRC of 21 at 2.2 GHz for a lead under 3 degrees; kept low because gm times RN CN slows the start-up common mode} 1140 -160 0 0 0.2 0.2 {}

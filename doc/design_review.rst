@@ -31,7 +31,7 @@ names the pending entry that brings it.
        lead pulls the frequency 3.6% off the tank.
      - serious
      - Coupling sized for phase: 0.3 pF with 20 kohm on MP (wRC 80) and
-       5 kohm on MN (wRC 21), both counted in the tank loss.
+       0.22 pF with 6.8 kohm on MN (wRC 21), both counted in the tank loss.
      - ``osc.freq_ghz`` (centre_frequency) at tt; model_agreement is pending
        with the model
    * - 3

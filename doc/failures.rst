@@ -81,8 +81,81 @@ MN drain to gate above 1.5 V at fast_hot
 ----------------------------------------
 
 The stress bench (band 15, bias code 7, 0.2 V tune) read 1.531 V between the
-MN drain and gate at fast_hot in the sign-off run recorded in the README. The
-tank is swing-limited, so ind_n peaks 0.17 V above the 1.32 V supply while the
-MN gate, driven from ind_p through CN, sits 0.04 V below vss. A smaller CN
-would lower the gate swing, but it also lowers the loop gain that start-up
-already lacks at freq_low, so no fix is in yet and the row is pending.
+MN drain and gate at fast_hot in run 2 of the README. The tank is
+swing-limited, so ind_n peaks 0.17 V above the 1.32 V supply while the MN gate,
+driven from ind_p through CN, sits 0.04 V below vss. A smaller CN lowers the
+gate swing but also the loop gain that start-up at freq_low already lacks, so
+each attempt was run on a copy of the project with ``signoff sim
+signoff/rhotank.toml stress --corner fast_hot`` and ``startup --corner
+freq_low``. RN is resized with CN to keep wRC near 20 (the plan's lead rule).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - vmax_v at fast_hot
+     - startup_ns at freq_low
+   * - CN 0.3 pF, RN 5 kohm, buffer R1 20 kohm (run 2)
+     - 1.531
+     - 60.4
+   * - CN 0.22 pF, RN 6.8 kohm
+     - 1.484
+     - 62.4
+   * - CN 0.15 pF, RN 10 kohm
+     - 1.465
+     - 71.9
+   * - CN 0.15 pF, RN 5 kohm (wRC 10, breaks the lead rule)
+     - 1.472
+     - 53.2
+   * - MP 48 um
+     - 1.498
+     - 63.6
+   * - buffer R1 100 kohm
+     - 1.537
+     - 57.7
+   * - CN 0.22 pF, RN 6.8 kohm and buffer R1 100 kohm
+     - 1.490
+     - 58.2
+
+The last was kept: it meets the stress row and starts faster than run 2. The
+longer R1 takes the self-bias of the buffer, which the inverter gain reflects
+onto the tank through C1, off the tank loss. The same copy read 2.435 GHz and
+107.2% swing at tt, 109.5% at slow_cold, duty 49.4 to 53.0% over the ten
+samples at slow_cold, kvco 46.8 to 114.9 MHz/V at slow_cold and 1.231 mA at tt.
+
+Start-up at freq_low still above 50 ns
+--------------------------------------
+
+With the stronger pair, start-up met the row at four corners and missed it at
+freq_low (ff, 85 C, 1.08 V, band 0, bias code 0). The node voltages of the
+startup deck at freq_low, rerun by hand from its sign-off run folder, show why:
+
+- With en at 0 the tank common mode sits at 1.055 V. After enable it falls to
+  its operating point of 0.615 V over about 25 ns.
+- During that fall the residue of oscillation decays from 3.7 mV to about
+  0.08 mV. The current CN dV/dt through RN, together with the sag of vbn, holds
+  the MN gate about 0.14 V below vbn, so MN carries only about 60 uA.
+- Growth starts near 35 ns with a time constant of about 2.9 ns.
+
+Attempts on copies, each with ``signoff sim signoff/rhotank.toml startup
+--corner freq_low``: RP 10 kohm gave 66.5 ns and RP 5 kohm 72.1 ns; the others
+are in the table above. The best that keeps the lead rule is 58.2 ns, the
+design as it stands. Pull-downs on the bank unit nodes, which sit at -0.28 V
+after the fall, made it worse (64 ns in a transient run by hand). The next
+remedy is a keep-alive pre-bias that holds the disabled common mode near its
+operating point: a 0.5/10 um NMOS from ind_n, gated by enb, held it at 0.88 V
+and reached 90% of the final swing about 49 ns after enable in a transient run
+by hand (not the row's measure). It changes the disabled state, in which en at
+0 stops the core current, so it needs a plan review first and is not adopted.
+The row stays pending with its best figure.
+
+vvar settles slowly after enable
+--------------------------------
+
+Not a missed row, but seen in the same transients at freq_low: vvar is 0 V
+while disabled, is pulled to -0.15 V through the varactor coupling as the tank
+common mode falls, and recovers at about 3.5 mV/ns, so it settles about 250 ns
+after enable and the frequency drifts for that long. An ideal vvar source in a
+diagnostic copy shortened start-up by only about 2.5 ns, so it is not the
+start-up lever. A stronger vvar pull-up or a vvar held while disabled is the
+fix, to come with the plan review above; no change is in yet.
