@@ -121,7 +121,9 @@ The last was kept: it meets the stress row and starts faster than run 2. The
 longer R1 takes the self-bias of the buffer, which the inverter gain reflects
 onto the tank through C1, off the tank loss. The same copy read 2.435 GHz and
 107.2% swing at tt, 109.5% at slow_cold, duty 49.4 to 53.0% over the ten
-samples at slow_cold, kvco 46.8 to 114.9 MHz/V at slow_cold and 1.231 mA at tt.
+samples at slow_cold, kvco 46.8 to 114.9 MHz/V at slow_cold and 1.231 mA at tt. Run 3 of the
+README, a clean-clone CI run of this design, gave the same figures and 1.490 V
+of stress at fast_hot.
 
 Start-up at freq_low still above 50 ns
 --------------------------------------

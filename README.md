@@ -28,33 +28,41 @@ divide-by-two.
 ## Results
 
 Every figure below comes from the schematic (xschem leaves with estimated wire
-loads, simulated in ngspice 45 with the kit's models), from the run
-`signoff run signoff/rhotank.toml` recorded in this section. Nothing here comes
-from an extracted layout or from the model, neither of which is built yet.
+loads, simulated in ngspice 45 with the kit's models). Nothing here comes from
+an extracted layout or from the model, neither of which is built yet.
 
-The run took 30 min 16 s of wall time on 8 cores (11,332 s of CPU) for the
-five corners, the ten mismatch samples of the duty rows and the planted fault.
+All figures come from run 3, a CI run (`.ci/run`) on a clean clone of commit
+90afbd9, made with nothing else running on the machine. It ended
+`SIGNOFF OPEN` with every failed item on the pending list, and the planted
+bias fault was caught on supply_current (1.328 mA at tt). On 8 cores the whole
+of `.ci/run` took 33 min 27 s of wall time and 14,965 s of CPU (user and
+system); of that, the spec checks of `signoff run` took 1,921 s of wall time
+and the fault run 76 s. These are the five corners, the ten mismatch samples
+of the duty rows and the planted fault. On the 2 cores that this kind of
+machine is stated to have, the same CPU time would take about two hours.
+Runs 1 (the working tree) and 2 (a clean-clone CI run) were made on the design
+before its MN coupling was trimmed; their device stress and start-up figures
+are kept in Design failures.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.440 GHz | tt | met |
-| output_swing at the divider clock | at least 90% of vdd | 106.5% (overshoot past the rails counts) | fast_hot | met |
-| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.267 GHz | freq_high | met |
-| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.670 GHz | freq_low | met |
-| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 47.4 MHz/V | slow_cold, bias 7 | met |
-| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 117.1 MHz/V | slow_cold, bias 0 | met |
-| startup (band 0, bias 0) | at most 50 ns | 60.4 ns (28.2 to 44.3 ns elsewhere) | freq_low | missed, pending |
-| supply_current (band 8, bias 4) | at most 1.25 mA, typical | 1.206 mA | tt | met |
-| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 49.1 to 51.9% | slow_cold | met |
-| pushing (stretch) | at most 15 MHz/V | 30.3 to 62.7 MHz/V | freq_high | missed, stretch |
-| device_stress (own row, band 15, bias 7) | at most 1.5 V | 1.531 V | fast_hot | missed, pending |
+| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.435 GHz | tt | met |
+| output_swing at the divider clock, centre and lowest codes | at least 90% of vdd | 104.9% (overshoot past the rails counts) | fast_hot, band 0, bias 0 | met |
+| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.264 GHz | freq_high | met |
+| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.664 GHz | freq_low | met |
+| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 46.8 MHz/V | slow_cold, bias 7 | met |
+| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 114.9 MHz/V | slow_cold, bias 0 | met |
+| startup (band 0, bias 0) | at most 50 ns | 58.2 ns (26.1 to 42.1 ns at the other corners) | freq_low | missed, pending |
+| supply_current (band 8, bias 4) | at most 1.25 mA, typical | 1.231 mA | tt | met |
+| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 48.98 to 53.02% | freq_low (min), slow_cold (max) | met |
+| pushing (stretch) | at most 15 MHz/V | 34.6 to 63.3 MHz/V | freq_high | missed, stretch |
+| device_stress (own row, band 15, bias 7) | at most 1.5 V | 1.490 V | fast_hot | met |
 | band_overlap, phase_noise, model_agreement | | not measured | | model not built |
 
-Other figures of the same run: the C-V centre vc lies at 0.614 to 0.641 V
-(kvco bench), the tuning range at band 8 is 62.8 to 69.8 MHz over 0.2 to
-1.0 V, the current with en at 0 is 184 uA at typical (buffers and the
-reference, current bench), and the iref pin sits at 0.51 to 0.70 V while en is
-0 (startup bench).
+Other figures of run 3: the C-V centre vc lies at 0.613 to 0.642 V (kvco
+bench), the tuning range at band 8 is 62.4 to 68.9 MHz over 0.2 to 1.0 V, the
+current with en at 0 is 184 uA at typical (buffers and the reference, current
+bench), and the iref pin sits at 0.51 to 0.70 V while en is 0 (startup bench).
 
 ## Ports
 
