@@ -64,9 +64,9 @@ the project with one change.
      - 1.21
 
 The last was kept, because start-up follows the gm at the operating point and
-the supply current row leaves room for it. In the sign-off run recorded in the
-README it meets the row at four corners and misses it at freq_low (ff, 85 C,
-1.08 V, more MIM), where the growth is slowest. That row stays pending.
+the supply current row leaves room for it. In runs 1 and 2 of the README it
+met the row at four corners and missed it at freq_low (ff, 85 C, 1.08 V, more
+MIM), where the growth is slowest. That row stays pending.
 
 Operating point at -40 C with the core disabled
 -----------------------------------------------
@@ -129,8 +129,9 @@ Start-up at freq_low still above 50 ns
 --------------------------------------
 
 With the stronger pair, start-up met the row at four corners and missed it at
-freq_low (ff, 85 C, 1.08 V, band 0, bias code 0). The node voltages of the
-startup deck at freq_low, rerun by hand from its sign-off run folder, show why:
+freq_low in runs 1 to 3 of the README (ff, 85 C, 1.08 V, band 0, bias code 0).
+The node voltages of the startup deck at freq_low, rerun in ngspice outside
+the sign-off from its run folder, show why:
 
 - With en at 0 the tank common mode sits at 1.055 V. After enable it falls to
   its operating point of 0.615 V over about 25 ns.
@@ -143,11 +144,11 @@ Attempts on copies, each with ``signoff sim signoff/rhotank.toml startup
 --corner freq_low``: RP 10 kohm gave 66.5 ns and RP 5 kohm 72.1 ns; the others
 are in the table above. The best that keeps the lead rule is 58.2 ns, the
 design as it stands. Pull-downs on the bank unit nodes, which sit at -0.28 V
-after the fall, made it worse (64 ns in a transient run by hand). The next
+after the fall, made it worse (64 ns in a separate ngspice transient). The next
 remedy is a keep-alive pre-bias that holds the disabled common mode near its
 operating point: a 0.5/10 um NMOS from ind_n, gated by enb, held it at 0.88 V
-and reached 90% of the final swing about 49 ns after enable in a transient run
-by hand (not the row's measure). It changes the disabled state, in which en at
+and reached 90% of the final swing about 49 ns after enable in a separate
+ngspice transient (not the row's measure). It changes the disabled state, in which en at
 0 stops the core current, so it needs a plan review first and is not adopted.
 The row stays pending with its best figure.
 
