@@ -25,6 +25,17 @@ class Swing(NamedTuple):
     peak_to_peak: float
 
 
+class RailSwing(NamedTuple):
+    high: float
+    low: float
+    reach: float
+
+
+class Drift(NamedTuple):
+    amplitude: float
+    period: float
+
+
 def read_wrdata(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -209,6 +220,80 @@ def swing(time, value, cycles=10, level=None):
     return Swing(float(highs.min()), float(lows.max()), float((highs - lows).min()))
 
 
+def rail_swing(time, value, vdd, cycles=10, level=None):
+    """Least high, greatest low and least reach per cycle, clipped to the rails.
+
+    The reach of a cycle is min(high, vdd) - max(low, 0), so overshoot past a
+    rail gains nothing and a cycle that falls short of one rail reads short.
+    Divide the reach by vdd for the swing as a share of the supply.
+    """
+    time, value = _trace(time, value)
+    vdd = _finite(vdd, "vdd")
+    if not vdd > 0:
+        raise MeasureError(f"vdd {vdd:g} must be positive")
+    level = _level(time, value, level)
+    edges = _last_cycles(time, value, level, cycles)
+    highs, lows = _extremes(time, value, edges)
+
+    # Clip each cycle to the rails
+    highs = np.minimum(highs, vdd)
+    lows = np.maximum(lows, 0.0)
+    reach = np.maximum(highs - lows, 0.0)
+    return RailSwing(float(highs.min()), float(lows.max()), float(reach.min()))
+
+
+def steady(time, value, level=None, cycles=10, amplitude_drift=0.01,
+           period_drift=1e-4):
+    """Check that amplitude and period hold still over the last whole cycles.
+
+    The cycles are split into a first and a second half, and the mean
+    peak-to-peak and mean period of the second half are compared with the
+    first. An odd count leaves the middle cycle out. Returns the relative
+    drifts, positive for a growing amplitude or a lengthening period.
+    """
+    time, value = _trace(time, value)
+    level = _level(time, value, level)
+    cycles = _count(cycles, "cycles")
+    if cycles < 2:
+        raise MeasureError(f"cycles must be at least 2 to split in halves, not {cycles}")
+    limits = {}
+    for name, limit in (("amplitude_drift", amplitude_drift),
+                        ("period_drift", period_drift)):
+        limits[name] = _finite(limit, name)
+        if not limits[name] > 0:
+            raise MeasureError(f"{name} {limits[name]:g} must be positive")
+    edges = _last_cycles(time, value, level, cycles)
+    half = cycles // 2
+
+    # Compare the halves
+    highs, lows = _extremes(time, value, edges)
+    amplitudes = highs - lows
+    early_amplitude = amplitudes[:half].mean()
+    late_amplitude = amplitudes[-half:].mean()
+    early_period = (edges[half] - edges[0]) / half
+    late_period = (edges[-1] - edges[-1 - half]) / half
+    drift = Drift(float(late_amplitude / early_amplitude - 1.0),
+                  float(late_period / early_period - 1.0))
+
+    # Refuse a window that still drifts
+    problems = []
+    if abs(drift.amplitude) > limits["amplitude_drift"]:
+        problems.append(
+            f"mean peak-to-peak {early_amplitude:.6g} over the first {half} "
+            f"cycles and {late_amplitude:.6g} over the last {half}, "
+            f"{_percent(drift.amplitude)} apart against a limit of "
+            f"{_percent(limits['amplitude_drift'])}")
+    if abs(drift.period) > limits["period_drift"]:
+        problems.append(
+            f"mean period {early_period:.9g} s over the first {half} cycles "
+            f"and {late_period:.9g} s over the last {half}, "
+            f"{_percent(drift.period)} apart against a limit of "
+            f"{_percent(limits['period_drift'])}")
+    if problems:
+        raise MeasureError("not steady: " + ", and ".join(problems))
+    return drift
+
+
 def settle_time(time, value, start, tolerance=0.1, settled_cycles=10,
                 level=None, min_amplitude=1e-3):
     """Time from start until the per-cycle peak-to-peak amplitude settles.
@@ -294,6 +379,10 @@ def worst(values, pick):
 
 def _plural(count, noun):
     return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def _percent(fraction):
+    return f"{100.0 * abs(fraction):.3g}%"
 
 
 def _is_number(text):
@@ -430,7 +519,8 @@ def _parser():
     parser.add_argument("--cycles", type=int, default=10,
                         help="whole cycles at the end of the record (default 10)")
     parser.add_argument("--vdd", type=float,
-                        help="supply, to print the least swing as a share of it")
+                        help="supply, to print the least swing as a share of it, "
+                             "also with each cycle clipped to 0 and vdd")
     parser.add_argument("--start", type=float, default=0.0,
                         help="enable edge for settle, in seconds (default 0)")
     parser.add_argument("--tolerance", type=float, default=0.1,
@@ -477,6 +567,11 @@ def main(argv=None):
         elif arguments.figure == "swing":
             swings = {label: swing(time, trace, arguments.cycles, arguments.level)
                       for label, trace in traces.items()}
+            rails = {}
+            if arguments.vdd is not None:
+                rails = {label: rail_swing(time, trace, arguments.vdd,
+                                           arguments.cycles, arguments.level).reach
+                         for label, trace in traces.items()}
             for label, result in swings.items():
                 _print(f"swing_{label}_high_v", result.high)
                 _print(f"swing_{label}_low_v", result.low)
@@ -488,10 +583,9 @@ def main(argv=None):
             _print("swing_high_v", worst(highs, "min")[0])
             _print("swing_low_v", worst(lows, "max")[0])
             _print("swing_pp_v", least)
-            if arguments.vdd is not None:
-                if not arguments.vdd > 0:
-                    raise MeasureError(f"vdd {arguments.vdd:g} must be positive")
+            if rails:
                 _print("swing_pct", 100.0 * least / arguments.vdd)
+                _print("swing_rail_pct", 100.0 * worst(rails, "min")[0] / arguments.vdd)
 
         else:
             (trace,) = traces.values()

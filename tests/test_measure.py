@@ -183,6 +183,155 @@ def test_swing_reports_the_weakest_cycle():
     assert result.peak_to_peak == pytest.approx(1.8, rel=1e-3)
 
 
+# Swing against the rails
+
+def pulses(low, high, cycles=12):
+    """Pulse train of unit period between low and high, rising at 0.25 and falling at 0.75."""
+    time = np.linspace(0.0, cycles, 100 * cycles + 1)
+    phase = time % 1.0
+    shape = np.clip((phase - 0.25) / 0.1, 0.0, 1.0) - np.clip((phase - 0.75) / 0.1, 0.0, 1.0)
+    return time, low + (high - low) * shape
+
+
+@pytest.mark.parametrize("low, high, percent", [
+    (0.0, 1.2, 100.0),
+    (-0.1, 1.3, 100.0),
+    (0.15, 1.35, 87.5),
+    (0.3, 0.9, 50.0),
+])
+def test_rail_swing_counts_only_what_lies_between_the_rails(low, high, percent):
+    time, value = pulses(low, high)
+    result = measure.rail_swing(time, value, 1.2)
+    assert 100.0 * result.reach / 1.2 == pytest.approx(percent, abs=1e-9)
+    assert result.high == pytest.approx(min(high, 1.2))
+    assert result.low == pytest.approx(max(low, 0.0))
+
+
+def test_rail_swing_reports_the_weakest_cycle():
+    time, value = pulses(-0.1, 1.3)
+    value = np.where((time > 7.3) & (time < 7.9), np.minimum(value, 1.0), value)
+    value = np.where((time > 4.8) & (time < 5.28), np.maximum(value, 0.3), value)
+    result = measure.rail_swing(time, value, 1.2, 10)
+    assert result.high == pytest.approx(1.0)
+    assert result.low == pytest.approx(0.3)
+    assert result.reach == pytest.approx(0.9)
+
+
+def test_rail_swing_of_sine_within_sampling_error():
+    data = case("sine_2g45.txt")
+    result = measure.rail_swing(data["time"], data["v(out_p)"], 1.2)
+    assert result.reach == pytest.approx(1.0, rel=0.015)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.2, float("nan"), "1.2 V", None])
+def test_rail_swing_refuses_a_bad_supply(vdd):
+    time, value = pulses(0.0, 1.2)
+    with pytest.raises(MeasureError, match="vdd"):
+        measure.rail_swing(time, value, vdd)
+
+
+# Steady state
+
+def tone(cycles=21.5, step=2e-12, grow=0.0, chirp=0.0):
+    """Sine about 0.6 V whose amplitude and frequency move linearly by the given fractions."""
+    duration = cycles * PERIOD
+    time = np.arange(0.0, duration, step)
+    phase = 2 * math.pi * FREQUENCY * (time + chirp * time**2 / (2 * duration)) + 1.0
+    return time, 0.6 + 0.5 * (1 + grow * time / duration) * np.sin(phase)
+
+
+@pytest.mark.parametrize("step", [2e-12, PERIOD / 170])
+def test_steady_sine_passes_with_drifts_near_zero(step):
+    drift = measure.steady(*tone(step=step), cycles=20)
+    assert abs(drift.amplitude) < 1e-4
+    assert abs(drift.period) < 1e-7
+
+
+@pytest.mark.parametrize("grow", [0.005, -0.005])
+def test_slow_amplitude_change_passes(grow):
+    drift = measure.steady(*tone(grow=grow), cycles=20)
+    assert drift.amplitude == pytest.approx(grow / 2 * 20 / 21.5, rel=0.05)
+
+
+@pytest.mark.parametrize("grow", [0.05, -0.05])
+def test_growing_or_decaying_sine_is_refused(grow):
+    with pytest.raises(MeasureError, match="peak-to-peak .* apart against a limit of 1%") as caught:
+        measure.steady(*tone(grow=grow), cycles=20)
+    assert "period" not in str(caught.value)
+
+
+@pytest.mark.parametrize("chirp", [2e-5, -2e-5])
+def test_slow_chirp_passes(chirp):
+    drift = measure.steady(*tone(chirp=chirp), cycles=20)
+    assert drift.period == pytest.approx(-chirp / 2 * 20 / 21.5, rel=0.05)
+
+
+@pytest.mark.parametrize("chirp", [1e-3, -1e-3])
+def test_chirp_up_or_down_is_refused(chirp):
+    with pytest.raises(MeasureError, match="mean period .* apart against a limit of 0.01%") as caught:
+        measure.steady(*tone(chirp=chirp), cycles=20)
+    assert "peak-to-peak" not in str(caught.value)
+
+
+def test_steady_names_both_drifts_when_both_fail():
+    with pytest.raises(MeasureError, match="peak-to-peak .*, and mean period"):
+        measure.steady(*tone(grow=0.05, chirp=1e-3), cycles=20)
+
+
+def test_steady_limits_can_be_widened():
+    drift = measure.steady(*tone(grow=0.05, chirp=1e-3), cycles=20,
+                           amplitude_drift=0.05, period_drift=1e-3)
+    assert drift.amplitude > 0 and drift.period < 0
+
+
+def test_steady_leaves_the_middle_of_an_odd_count_out():
+    drift = measure.steady(*tone(grow=0.05), cycles=3, amplitude_drift=0.05)
+    assert drift.amplitude == pytest.approx(0.05 * 2 / 21.5, rel=0.1)
+
+
+@pytest.mark.parametrize("limits", [
+    {"cycles": 1},
+    {"amplitude_drift": 0.0},
+    {"period_drift": -1e-4},
+    {"period_drift": float("nan")},
+])
+def test_steady_refuses_bad_settings(limits):
+    with pytest.raises(MeasureError):
+        measure.steady(*tone(), **limits)
+
+
+# Input that every waveform measurement refuses
+
+def square_case(name):
+    data = case(name)
+    return data["time"], data["v(out_p)"]
+
+
+BAD_INPUTS = {
+    "too few cycles": lambda: (*square_case("square_duty40.txt"), 20),
+    "missing pulse": lambda: (*square_case("square_missing_pulse.txt"), 10),
+    "doubled edge": lambda: (*square_case("square_doubled_edge.txt"), 10),
+    "not finite": lambda: ([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, float("nan"), 1.0], 1),
+    "time repeated": lambda: ([0.0, 1.0, 1.0, 3.0], [0.0, 1.0, 0.0, 1.0], 1),
+    "lengths differ": lambda: ([0.0, 1.0, 2.0], [0.0, 1.0], 1),
+    "too few points": lambda: ([0.0, 1.0], [0.0, 1.0], 1),
+    "two-dimensional": lambda: ([[0.0, 1.0, 2.0]], [[0.0, 1.0, 0.0]], 1),
+    "no whole count": lambda: (*square_case("square_duty40.txt"), 2.5),
+}
+
+
+@pytest.mark.parametrize("measurement", [
+    lambda time, value, cycles: measure.swing(time, value, cycles, 0.6),
+    lambda time, value, cycles: measure.rail_swing(time, value, 1.2, cycles, 0.6),
+    lambda time, value, cycles: measure.period(time, value, 0.6, cycles),
+    lambda time, value, cycles: measure.steady(time, value, 0.6, max(cycles, 2)),
+], ids=["swing", "rail_swing", "period", "steady"])
+@pytest.mark.parametrize("bad", BAD_INPUTS, ids=list(BAD_INPUTS))
+def test_bad_input_is_refused(measurement, bad):
+    with pytest.raises(MeasureError):
+        measurement(*BAD_INPUTS[bad]())
+
+
 # Settling
 
 def settle_record(stop=None):
@@ -264,7 +413,31 @@ def test_command_prints_duty_of_each_output_and_the_worst():
 def test_command_prints_swing_as_share_of_vdd():
     result = run("swing", CASES / "sine_2g45.txt", "v(out_p)", "v(out_n)", "--vdd", 1.2)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["swing_pct"] == pytest.approx(100 / 1.2, rel=0.015)
+    printed = figures(result.stdout)
+    assert printed["swing_pct"] == pytest.approx(100 / 1.2, rel=0.015)
+    assert printed["swing_rail_pct"] == pytest.approx(100 / 1.2, rel=0.015)
+
+
+def test_command_clips_swing_to_the_rails():
+    result = run("swing", CASES / "square_off_rails.txt", "v(out_p)", "v(out_n)", "--vdd", 1.2)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["swing_pct"] == pytest.approx(100.0)
+    assert printed["swing_rail_pct"] == pytest.approx(87.5)
+
+
+def test_command_without_vdd_prints_no_share():
+    result = run("swing", CASES / "square_off_rails.txt", "v(out_p)")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert "swing_pct" not in printed and "swing_rail_pct" not in printed
+
+
+def test_command_refuses_a_negative_vdd_before_printing():
+    result = run("swing", CASES / "sine_2g45.txt", "v(out_p)", "--vdd", -1.2)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "vdd -1.2 must be positive" in result.stderr
 
 
 def test_command_prints_settle_time_of_the_difference():

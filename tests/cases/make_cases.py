@@ -76,6 +76,19 @@ def pulse_case(name, cycles, duty, **faults):
     write(name, table(["time", "v(out_p)", "v(out_n)"], [time, out_p, VDD - out_p]))
 
 
+def off_rails_case(name, cycles):
+    """Pulse trains that miss the rails.
+
+    out_p runs from 0.15 V to 1.35 V, short of vss and past vdd, and out_n
+    from -0.1 V to 1.3 V, past both rails.
+    """
+    corners = trapezoid(cycles, 0.5)
+    time = grid(cycles, 40, corners[:, 0])
+    pulse = np.interp(time, corners[:, 0], corners[:, 1]) / VDD
+    write(name, table(["time", "v(out_p)", "v(out_n)"],
+                      [time, 0.15 + 1.2 * pulse, 1.3 - 1.4 * pulse]))
+
+
 # Write the sine of known period
 time = grid(40, 20.3)
 phase = 2 * math.pi * FREQUENCY * time + 0.7
@@ -87,6 +100,7 @@ write("sine_2g45.txt", sine)
 pulse_case("square_duty40.txt", 20, 0.4)
 pulse_case("square_doubled_edge.txt", 20, 0.4, double_edge=15)
 pulse_case("square_missing_pulse.txt", 20, 0.4, missing_pulse=15)
+off_rails_case("square_off_rails.txt", 20)
 
 # Write the start-up after enable
 # The envelope is logistic, so it grows exponentially from the enable edge at
