@@ -1,5 +1,5 @@
 rhotank duty cycle into the divider loads
-.param band=8 bias=4 vtune_v=0.6 en_start=1 t_en=1n kick=0.5m
+.param band=8 bias=4 vtune_v=0.6 en_start=1 t_en=1n kick=4m
 .include bench/fixture.spice
 
 .control
@@ -9,14 +9,14 @@ set wr_vecnames
 save v(out_p) v(out_n)
 
 * Centre codes
-tran 2p 45n 25n 2p
+tran 2p 19n 8n 2p
 wrdata duty_centre.txt v(out_p) v(out_n)
 
 * Lowest codes, where the tank swing is weakest
 alterparam band=0
 alterparam bias=0
 reset
-tran 2p 60n 40n 2p
+tran 2p 19n 8n 2p
 wrdata duty_lowest.txt v(out_p) v(out_n)
 .endc
 .end

@@ -1,6 +1,12 @@
 * rhotank bench fixture
 
 * The including deck sets band, bias, vtune_v, en_start, t_en and kick before this file.
+* A deck changes iref_a, t_disable and t_reenable only with alterparam,
+* because these defaults override a .param placed before this file. The
+* disable and second enable edges default to 10 s and 20 s, past any run
+* and past the 1 s to which current.sp moves t_en.
+.param iref_a=50u t_disable=10 t_reenable=20
+
 * Bits of the band and bias codes
 .param band0_v={vdd*(band-2*floor(band/2))}
 .param band1_v={vdd*(floor(band/2)-2*floor(band/4))}
@@ -10,18 +16,21 @@
 .param bias1_v={vdd*(floor(bias/2)-2*floor(bias/4))}
 .param bias2_v={vdd*(floor(bias/4)-2*floor(bias/8))}
 
-* Supplies; the dividers have their own so that idd is the macro's alone
+* Supplies
+* The dividers and the reference have their own, so that i(vdd) is the
+* macro's alone.
 Vdd vdd 0 {vdd}
 Vdiv vdd_div 0 {vdd}
+Vref vdd_ref 0 {vdd}
 
 * Tuning line through the loop filter
 Vtune tune_source 0 {vtune_v}
 Rtune tune_source vtune 10k
 Ctune vtune 0 10p
 
-* Reference current from vdd, with the source's own impedance
-Iref vdd iref 50u
-Riref vdd iref 1Meg
+* Reference current, with the source's own impedance
+Iref vdd_ref iref {iref_a}
+Riref vdd_ref iref 1Meg
 Ciref iref 0 1p
 
 * Digital pins through 1 kohm with 100 ps edges
@@ -32,7 +41,7 @@ Vband3 band3_source 0 {band3_v}
 Vbias0 bias0_source 0 {bias0_v}
 Vbias1 bias1_source 0 {bias1_v}
 Vbias2 bias2_source 0 {bias2_v}
-Ven en_source 0 pwl(0 {en_start*vdd} {t_en} {en_start*vdd} {t_en+100p} {vdd})
+Ven en_source 0 pwl(0 {en_start*vdd} {t_en} {en_start*vdd} {t_en+100p} {vdd} {t_disable} {vdd} {t_disable+100p} 0 {t_reenable} 0 {t_reenable+100p} {vdd})
 Rband0 band0_source band0 1k
 Rband1 band1_source band1 1k
 Rband2 band2_source band2 1k
@@ -43,10 +52,11 @@ Rbias2 bias2_source bias2 1k
 Ren en_source en 1k
 
 * Differential kick at the tank pins
-* Benches other than start-up run enabled from the operating point and start
-* the oscillation with this 0.1 ns pulse, so they reach steady state in a few
-* tens of cycles. Start-up runs with kick=0.
-Ikick ind_n ind_p pwl(0 0 0.2n 0 0.25n {kick} 0.35n {kick} 0.4n 0)
+* Steady-state benches start enabled from the operating point, and this
+* 0.2 ns pulse of about 0.6 pC puts the tank near its running amplitude, so
+* 20 cycles can be measured a few nanoseconds later. Start-up runs with
+* kick=0, from the disabled state.
+Ikick ind_n ind_p pwl(0 0 0.05n 0 0.1n {kick} 0.2n {kick} 0.25n 0)
 
 * Macro and its divider loads
 Xdut vdd 0 vtune iref band0 band1 band2 band3 bias0 bias1 bias2 en out_p out_n ind_p ind_n rhotank

@@ -1,5 +1,5 @@
 rhotank tuning gain at the centre band
-.param band=8 bias=4 vtune_v=0.2 en_start=1 t_en=1n kick=0.5m
+.param band=8 bias=4 vtune_v=0.2 en_start=1 t_en=1n kick=4m
 .include bench/fixture.spice
 
 .control
@@ -15,7 +15,7 @@ foreach code 4 0 7
   foreach tune 0.2 0.4 0.6 0.8 1.0
     alterparam vtune_v=$tune
     reset
-    tran 2p 45n 25n 2p
+    tran 2p 20n 9n 2p
     wrdata kvco_bias{$code}_tune{$tune}.txt v(ind_p) v(ind_n)
     destroy all
   end

@@ -1,5 +1,5 @@
 rhotank supply pushing at the centre codes
-.param band=8 bias=4 vtune_v=0.6 en_start=1 t_en=1n kick=0.5m
+.param band=8 bias=4 vtune_v=0.6 en_start=1 t_en=1n kick=4m
 .include bench/fixture.spice
 .csparam vdd_nominal={vdd}
 
@@ -21,12 +21,12 @@ end
 
 alterparam vdd=$&supply_low
 reset
-tran 2p 45n 25n 2p
+tran 2p 20n 9n 2p
 wrdata pushing_low.txt v(ind_p) v(ind_n) v(vdd)
 
 alterparam vdd=$&supply_high
 reset
-tran 2p 45n 25n 2p
+tran 2p 20n 9n 2p
 wrdata pushing_high.txt v(ind_p) v(ind_n) v(vdd)
 .endc
 .end

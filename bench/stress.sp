@@ -1,5 +1,5 @@
 rhotank device voltages at the strongest codes
-.param band=15 bias=7 vtune_v=1.0 en_start=1 t_en=1n kick=0.5m
+.param band=15 bias=7 vtune_v=1.0 en_start=1 t_en=1n kick=4m
 .include bench/fixture.spice
 
 .control
@@ -9,11 +9,11 @@ set wr_vecnames
 save v(vdd) v(vtune) v(ind_p) v(ind_n) v(xdut.xcore.xpair.gate_p) v(xdut.xcore.xpair.gate_n) v(xdut.xcore.xtank.gate_vp) v(xdut.xcore.xtank.gate_vn) v(xdut.xcore.xtank.unit_a0) v(xdut.xcore.xtank.unit_b0) v(xdut.xcore.xtank.unit_a3) v(xdut.xcore.xtank.unit_b3) v(xdut.xcore.xtank.switch0) v(xdut.xcore.xtank.switch3)
 
 * Highest and lowest tune voltage
-tran 2p 45n 15n 2p
+tran 2p 17n 6n 2p
 wrdata stress_tune_high.txt v(vdd) v(vtune) v(ind_p) v(ind_n) v(xdut.xcore.xpair.gate_p) v(xdut.xcore.xpair.gate_n) v(xdut.xcore.xtank.gate_vp) v(xdut.xcore.xtank.gate_vn) v(xdut.xcore.xtank.unit_a0) v(xdut.xcore.xtank.unit_b0) v(xdut.xcore.xtank.unit_a3) v(xdut.xcore.xtank.unit_b3) v(xdut.xcore.xtank.switch0) v(xdut.xcore.xtank.switch3)
 alterparam vtune_v=0.2
 reset
-tran 2p 45n 15n 2p
+tran 2p 17n 6n 2p
 wrdata stress_tune_low.txt v(vdd) v(vtune) v(ind_p) v(ind_n) v(xdut.xcore.xpair.gate_p) v(xdut.xcore.xpair.gate_n) v(xdut.xcore.xtank.gate_vp) v(xdut.xcore.xtank.gate_vn) v(xdut.xcore.xtank.unit_a0) v(xdut.xcore.xtank.unit_b0) v(xdut.xcore.xtank.unit_a3) v(xdut.xcore.xtank.unit_b3) v(xdut.xcore.xtank.switch0) v(xdut.xcore.xtank.switch3)
 .endc
 .end

@@ -20,8 +20,8 @@ T {Enable} 1700 -1140 0 0 0.35 0.35 {}
 T {Gate to drain switch. It carries
 only the charging current at enable
 and has no DC drop} 1740 -950 0 0 0.2 0.2 {}
-T {Holds vbn and the MN gate
-at vss while disabled} 1740 -770 0 0 0.2 0.2 {}
+T {Diode-connects the trickle
+device while disabled} 1740 -770 0 0 0.2 0.2 {}
 T {Dummy diode for en = 0} 2600 -1140 0 0 0.35 0.35 {}
 T {Same switch pair as the
 reference diode} 2640 -950 0 0 0.2 0.2 {}
@@ -281,8 +281,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -850 0 1 {name=l69 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1820 -790 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 -850 0 1 {name=l69 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} 1820 -790 0 1 {name=l70 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1780 -820 0 0 {name=l71 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1820 -820 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -1000 0 0 {name=MQN
@@ -521,3 +521,16 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 3100 -30 0 1 {name=l149 sig_type=std_logic lab=vvar}
 C {devices/lab_pin.sym} 3100 30 0 1 {name=l150 sig_type=std_logic lab=vss}
+T {Disabled trickle} 1700 -640 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -540 0 0 {name=MTRK l=0.13u w=1.08u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -570 0 1 {name=l_MTRK_t lab=trk}
+C {devices/lab_pin.sym} 1780 -540 0 0 {name=l_MTRK_g lab=vbn}
+C {devices/lab_pin.sym} 1820 -510 0 1 {name=l_MTRK_b lab=vss}
+C {devices/lab_pin.sym} 1820 -540 0 1 {name=l_MTRK_w lab=vss}
+T {four diode units; MN runs near 5 uA from it while disabled, so the tank rests near 0.85 V} 1860 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -540 0 0 {name=MTS l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -570 0 1 {name=l_MTS_t lab=vdd}
+C {devices/lab_pin.sym} 2280 -540 0 0 {name=l_MTS_g lab=en}
+C {devices/lab_pin.sym} 2320 -510 0 1 {name=l_MTS_b lab=vbn}
+C {devices/lab_pin.sym} 2320 -540 0 1 {name=l_MTS_w lab=vdd}
+T {long starved source, about 60 nA while disabled and off while enabled} 2360 -550 0 0 0.2 0.2 {}

@@ -27,6 +27,7 @@ C {devices/ipin.sym} -250 -30 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 1100 0 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -250 -200 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -250 200 0 0 {name=p4 lab=vss}
+C {devices/ipin.sym} -250 260 0 0 {name=p25 lab=en}
 C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=C1
 model=cap_cmim
 w=5.8e-6
@@ -66,7 +67,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 280 100 0 0 {name=p13 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 320 70 0 0 {name=p14 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 320 100 0 0 {name=p15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 130 0 0 {name=p16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 130 0 0 {name=p16 sig_type=std_logic lab=foot}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=M4
 l=0.18u
 w=1.9u
@@ -89,3 +90,16 @@ C {devices/lab_pin.sym} 700 100 0 0 {name=p21 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 740 70 0 0 {name=p22 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 740 100 0 0 {name=p23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 130 0 0 {name=p24 sig_type=std_logic lab=vss}
+T {Enable gating} 300 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MF l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l_MF_t lab=foot}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l_MF_g lab=en}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l_MF_b lab=vss}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l_MF_w lab=vss}
+T {footer, twice M1 so the trip point moves little} 360 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 370 0 1 {name=l_MPU_t lab=vdd}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l_MPU_g lab=en}
+C {devices/lab_pin.sym} 720 430 0 1 {name=l_MPU_b lab=stage1}
+C {devices/lab_pin.sym} 720 400 0 1 {name=l_MPU_w lab=vdd}
+T {holds stage1 high and out low while disabled; R1 then carries no current} 760 390 0 0 0.2 0.2 {}

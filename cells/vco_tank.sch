@@ -13,8 +13,9 @@ C {devices/ipin.sym} 40 -1320 0 0 {name=p5 lab=band0}
 C {devices/ipin.sym} 40 -1280 0 0 {name=p6 lab=band1}
 C {devices/ipin.sym} 40 -1240 0 0 {name=p7 lab=band2}
 C {devices/ipin.sym} 40 -1200 0 0 {name=p8 lab=band3}
-C {devices/iopin.sym} 40 -1160 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} 40 -1120 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} 40 -1160 0 0 {name=p11 lab=en}
+C {devices/iopin.sym} 40 -1080 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} 40 -1040 0 0 {name=p10 lab=vss}
 
 T {Varactor pair} 300 -1480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -1360 0 0 {name=CVP model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
@@ -105,7 +106,7 @@ C {devices/lab_pin.sym} 1500 -530 0 0 {name=l57 lab=unit_b3}
 
 T {Bit drivers and off-state bias, one set per bit} 300 -400 0 0 0.3 0.3 {}
 T {The second inverter feeds the divider from vdd, so the band pins drive gates only} 300 -370 0 0 0.2 0.2 {}
-T {100 kohm halves hold an off switch near vdd/2, 6 uA per bit at 1} 300 -345 0 0 0.2 0.2 {}
+T {100 kohm halves hold an off switch near vdd/2, 6 uA per bit at 1 while enabled} 300 -345 0 0 0.2 0.2 {}
 T {50 kohm from each switch node keeps the off unit from loading the tank} 300 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPC[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l60 lab=vdd}
@@ -119,7 +120,7 @@ C {devices/lab_pin.sym} 320 -10 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 320 -40 0 1 {name=l67 lab=vss}
 T {complement inverter, static load only} 360 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPT[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -230 0 1 {name=l68 lab=vdd}
+C {devices/lab_pin.sym} 820 -230 0 1 {name=l68 lab=nor3,nor2,nor1,nor0}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l69 lab=switch3,switch2,switch1,switch0}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l70 lab=true3,true2,true1,true0}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l71 lab=vdd}
@@ -128,7 +129,7 @@ C {devices/lab_pin.sym} 820 -70 0 1 {name=l72 lab=true3,true2,true1,true0}
 C {devices/lab_pin.sym} 780 -40 0 0 {name=l73 lab=switch3,switch2,switch1,switch0}
 C {devices/lab_pin.sym} 820 -10 0 1 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 820 -40 0 1 {name=l75 lab=vss}
-T {true-bit inverter, 6 uA divider load} 860 -120 0 0 0.2 0.2 {}
+T {NOR with enb, so the dividers draw nothing while disabled} 860 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=RT[3:0] w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 -230 0 0 {name=l76 lab=true3,true2,true1,true0}
 C {devices/lab_pin.sym} 1300 -170 0 0 {name=l77 lab=mid3,mid2,mid1,mid0}
@@ -141,3 +142,27 @@ C {devices/lab_pin.sym} 1700 -170 0 0 {name=l81 lab=mid3,mid2,mid1,mid0}
 C {sg13g2_pr/rppd.sym} 1700 -40 0 0 {name=RC[3:0] w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 -70 0 0 {name=l82 lab=unit_b3,unit_b2,unit_b1,unit_b0}
 C {devices/lab_pin.sym} 1700 -10 0 0 {name=l83 lab=mid3,mid2,mid1,mid0}
+T {Enable gating} 800 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPE[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l_MPE[3:0]_t lab=vdd}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l_MPE[3:0]_g lab=enb}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l_MPE[3:0]_b lab=nor3,nor2,nor1,nor0}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l_MPE[3:0]_w lab=vdd}
+T {series with MPT, off while disabled} 860 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=MNE[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l_MNE[3:0]_t lab=true3,true2,true1,true0}
+C {devices/lab_pin.sym} 780 360 0 0 {name=l_MNE[3:0]_g lab=enb}
+C {devices/lab_pin.sym} 820 390 0 1 {name=l_MNE[3:0]_b lab=vss}
+C {devices/lab_pin.sym} 820 360 0 1 {name=l_MNE[3:0]_w lab=vss}
+T {holds every true bit low while disabled} 860 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=l_MEP_t lab=vdd}
+C {devices/lab_pin.sym} 1280 200 0 0 {name=l_MEP_g lab=en}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l_MEP_b lab=enb}
+C {devices/lab_pin.sym} 1320 200 0 1 {name=l_MEP_w lab=vdd}
+T {local enable inverter} 1360 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 330 0 1 {name=l_MEN_t lab=enb}
+C {devices/lab_pin.sym} 1280 360 0 0 {name=l_MEN_g lab=en}
+C {devices/lab_pin.sym} 1320 390 0 1 {name=l_MEN_b lab=vss}
+C {devices/lab_pin.sym} 1320 360 0 1 {name=l_MEN_w lab=vss}

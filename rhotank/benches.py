@@ -11,10 +11,11 @@ from rhotank import measure
 from rhotank.measure import MeasureError
 
 TANK = ("v(ind_p)", "v(ind_n)")
-FREQUENCY_CYCLES = 40
-OUTPUT_CYCLES = 40
-DIVIDER_CYCLES = 15
+FREQUENCY_CYCLES = 20
+OUTPUT_CYCLES = 20
+DIVIDER_CYCLES = 9
 SETTLED_CYCLES = 20
+DUTY_DRIFT_PCT = 0.5
 KVCO_TUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
 KVCO_BIAS = (4, 0, 7)
 
@@ -60,8 +61,12 @@ def vector(data, name):
 
 
 def tank_frequency(data, cycles=FREQUENCY_CYCLES):
-    """Frequency of the differential tank voltage in hertz."""
+    """Frequency of the differential tank voltage in hertz.
+
+    The window is refused while its amplitude or period still drifts.
+    """
     differential = vector(data, TANK[0]) - vector(data, TANK[1])
+    measure.steady(data["time"], differential, level=0.0, cycles=cycles)
     return measure.frequency(data["time"], differential, level=0.0, cycles=cycles)
 
 
@@ -75,14 +80,15 @@ def osc(arguments):
     time = data["time"]
     emit("freq_ghz", tank_frequency(data) / 1e9)
 
-    # Least swing of either output at the divider clock input, at the centre
-    # and the lowest codes
+    # Least reach of either output towards both rails at the divider clock
+    # input, at the centre and the lowest codes
     swings = {}
     for record, source in (("centre", data), ("lowest", load("osc_lowest.txt"))):
+        tank_frequency(source)
         for name in ("out_p", "out_n"):
-            swings[f"{record}_{name}"] = measure.swing(
-                source["time"], vector(source, f"v({name})"), OUTPUT_CYCLES,
-                level=vdd / 2).peak_to_peak
+            swings[f"{record}_{name}"] = measure.rail_swing(
+                source["time"], vector(source, f"v({name})"), vdd, OUTPUT_CYCLES,
+                level=vdd / 2).reach
     least, where = measure.worst(swings, "min")
     emit("swing_pct", 100.0 * least / vdd)
     print(f"# least swing at {where}")
@@ -96,6 +102,10 @@ def osc(arguments):
 def coverage(arguments):
     emit("freq_low_ghz", tank_frequency(load("coverage_low.txt")) / 1e9)
     emit("freq_high_ghz", tank_frequency(load("coverage_high.txt")) / 1e9)
+
+
+def core(arguments):
+    emit("freq_high_ghz", tank_frequency(load("core_high.txt")) / 1e9)
 
 
 def kvco(arguments):
@@ -137,25 +147,31 @@ def startup(arguments):
     emit("startup_ns", settle * 1e9)
 
 
-def average_current(data, cycles):
-    """Supply current in amperes, averaged over whole tank periods."""
+def average_current(data, cycles, names=("i(vdd)",)):
+    """Supply current in amperes, averaged over whole tank periods.
+
+    names lists the supply branches that are added up.
+    """
     time = data["time"]
     differential = vector(data, TANK[0]) - vector(data, TANK[1])
     edges = measure.crossings(time, differential, 0.0, "rise")
     if len(edges) < cycles + 1:
         raise MeasureError(f"{len(edges)} rising crossings, {cycles + 1} needed")
     start, stop = edges[-(cycles + 1)], edges[-1]
-    current = -vector(data, "i(vdd)")
+    current = -sum(vector(data, name) for name in names)
     fine = np.linspace(start, stop, 20 * cycles + 1)
     return float(np.trapezoid(np.interp(fine, time, current), fine) / (stop - start))
 
 
 def current(arguments):
-    emit("idd_ma", average_current(load("current.txt"), FREQUENCY_CYCLES) * 1e3)
+    # Macro and reference together, as the supply current row counts them
+    data = load("current.txt")
+    emit("idd_ma", average_current(data, FREQUENCY_CYCLES, ("i(vdd)", "i(vref)")) * 1e3)
 
-    # The idle record has no oscillation, so it is averaged over its span
-    idle = load("current_idle.txt")
-    emit("idle_ua", -float(np.mean(vector(idle, "i(vdd)"))) * 1e6)
+    # The disabled record has no oscillation, so it is averaged over its span;
+    # i(vdd) leaves out the reference, which has its own supply.
+    disabled = load("current_disabled.txt")
+    emit("disabled_ua", -float(np.mean(vector(disabled, "i(vdd)"))) * 1e6)
 
 
 def duty(arguments):
@@ -164,13 +180,35 @@ def duty(arguments):
     for record in ("centre", "lowest"):
         data = load(f"duty_{record}.txt")
         for name in ("out_p", "out_n"):
-            duties[f"{record}_{name}"] = measure.duty_cycle(
-                data["time"], vector(data, f"v({name})"), vdd / 2, OUTPUT_CYCLES)
+            time, trace = data["time"], vector(data, f"v({name})")
+            duties[f"{record}_{name}"] = steady_duty(time, trace, vdd / 2)
     low, low_key = measure.worst(duties, "min")
     high, high_key = measure.worst(duties, "max")
     emit("duty_min_pct", low)
     emit("duty_max_pct", high)
     print(f"# least at {low_key}, greatest at {high_key}")
+
+
+def steady_duty(time, trace, level, cycles=OUTPUT_CYCLES):
+    """Duty cycle in percent over the last cycles, refused while it drifts.
+
+    The buffer self-bias settles through its 100 kohm feedback resistor, so
+    the first and second halves of the window must agree within
+    DUTY_DRIFT_PCT.
+    """
+    rising = measure.crossings(time, trace, level, "rise")
+    falling = measure.crossings(time, trace, level, "fall")
+    whole = measure.duty_cycle(time, trace, level, cycles)
+    half = cycles // 2
+    if len(rising) < cycles + 1:
+        raise MeasureError(f"{len(rising)} rising crossings, {cycles + 1} needed")
+    early = measure.duty_from_crossings(rising[:len(rising) - half], falling, half)
+    late = measure.duty_from_crossings(rising, falling, half)
+    if abs(late - early) > DUTY_DRIFT_PCT:
+        raise MeasureError(
+            f"duty still drifts: {early:.3f}% over the first {half} cycles and "
+            f"{late:.3f}% over the last {half}, against {DUTY_DRIFT_PCT}%")
+    return whole
 
 
 def pushing(arguments):
@@ -203,7 +241,7 @@ def stress(arguments):
 
 
 BENCHES = {
-    "osc": osc, "coverage": coverage, "kvco": kvco, "startup": startup,
+    "osc": osc, "coverage": coverage, "core": core, "kvco": kvco, "startup": startup,
     "current": current, "duty": duty, "pushing": pushing, "stress": stress,
 }
 

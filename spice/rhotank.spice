@@ -1,11 +1,11 @@
 * rhotank macro
 
 .subckt rhotank vdd vss vtune iref band0 band1 band2 band3 bias0 bias1 bias2 en out_p out_n ind_p ind_n
-Xcore vdd vss ind_p ind_n vbn vtune vvar band0 band1 band2 band3 vco_core
+Xcore vdd vss ind_p ind_n vbn vtune vvar band0 band1 band2 band3 en vco_core
 Xcoil ind_p ind_n inductor
 Xbias vdd vss iref en bias0 bias1 bias2 vbn vvar vco_bias
-Xbuffer_p ind_p out_p vdd vss vco_buffer
-Xbuffer_n ind_n out_n vdd vss vco_buffer
+Xbuffer_p ind_p out_p vdd vss en vco_buffer
+Xbuffer_n ind_n out_n vdd vss en vco_buffer
 
 * Estimated wire loads before layout
 * Tank wiring is 30 fF differential, shared as 60 fF per side to vss.
