@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it at the worst corner. A second review of the
-plan added cases 13 to 16. The table keeps each finding, what was done about
+plan added cases 13 to 16. A review of the first landing and of the changed
+plan, by reading its netlists and waveforms, added cases 17 to 27 (its own
+cases 13 to 23, in the same order). The table keeps each finding, what was done about
 it and the bench row or run that covers it. Rows named as ``bench.figure`` are
 rows of the sign-off configuration; a finding whose part is not built yet
 names the pending entry that brings it.
@@ -132,3 +134,92 @@ names the pending entry that brings it.
      - A second local inverter on vdd feeds each divider, so the pins drive
        gates only.
      - supply_current row at tt, band 8
+   * - 17
+     - CI time. Run 3 spent 14,965 CPU-s and a clean-clone run of the same tree
+       10,183 CPU-s, 85 minutes to two hours on a two-core machine before the
+       drawn core and the model add theirs.
+     - serious
+     - Steady-state benches start enabled from the operating point with a
+       0.6 pC differential kick and measure the last 20 cycles of a 19 or
+       20 ns transient, and the measurement refuses a window whose amplitude,
+       period or duty cycle still drifts (tests on a growing and a decaying
+       sine and on chirps in both directions). Nothing gets an .ic.
+     - the CPU-seconds of the clean-clone CI run, recorded in the README
+   * - 18
+     - Start-up at freq_low, band 0 and bias code 0: 58.2 ns. The disabled
+       tank rested near 1.06 V and fell to 0.62 V over 25 ns while CN held
+       MN's gate low; the bank nodes started at -0.28 V and vvar at -0.15 V.
+     - serious
+     - While disabled a starved PMOS trickles a diode that holds vbn just
+       below threshold, so MP and MN carry about 5 uA and the tank rests near
+       0.87 V. The designs tried are in Design failures.
+     - startup row at every corner (41.8 ns worst, at freq_low); the second
+       enable and low iref in the crossings record
+   * - 19
+     - Disabled at tt and band 8: 184 uA from vdd and both outputs mid-rail
+       into the dividers.
+     - serious
+     - Buffers gated by en (footer and output pull-up, outputs held low),
+       bank dividers gated by a NOR with enb.
+     - disabled_current row (``current.disabled_ua``, 10 uA at most, tt,
+       band 15)
+   * - 20
+     - osc.swing_pct read 104.9% because the peak-to-peak counted overshoot
+       past the rails.
+     - moderate
+     - Each cycle is judged by its reach between vss and vdd, clipped at the
+       rails.
+     - measurement tests on clipped, overshooting and one-sided square waves;
+       output_swing row
+   * - 21
+     - Holding the disabled tank at its running level runs the core through
+       MP's diode connection (636 uA at tt), and a 5 uA keep-alive only holds
+       0.88 V.
+     - serious
+     - MP's gate is not pulled off: with the gate pulled to vdd, RP carries
+       about 30 uA into any tank hold (tried, see Design failures). The
+       trickle of case 18 sets the tank level instead.
+     - the freq_low start-up transients in Design failures; startup row
+   * - 22
+     - The holds drew more than 5 uA: the bank dividers 6.1 uA at band 8 and
+       24.3 uA at band 15, and the vvar generator 11.2 uA.
+     - serious
+     - The dividers are switched off by en rather than resized. The vvar
+       generator is starved while disabled with the mirror, so vvar is not
+       kept live, and its 11 uA copy was not resized.
+     - disabled_current row at band 15; a band step from 7 to 8 in one
+       ngspice transient of a scratch copy at tt came within 1 MHz of its
+       final frequency 59 ns after the step
+   * - 23
+     - An .ic on vvar hides its generator: held at its fast_hot value at tt it
+       reads 7.4 MHz high and drifts only 0.3 MHz in the window.
+     - serious
+     - No bench gives an .ic to any node. vvar and the bias nodes come from the
+       enabled operating point.
+     - osc and kvco benches at every corner
+   * - 24
+     - The CPU budget did not close with two starts, 100 ns off and a low-iref
+       start per corner in CI.
+     - serious
+     - The second enable, the low-iref starts and the frequency settling are
+       crossings, run by ``make crossings`` outside CI. Steps stay at 2 ps.
+     - the crossings record; the CPU-seconds of the CI run
+   * - 25
+     - Bit 0 cannot share the centroid of a 4 by 4 bank, whose centre falls on
+       a cell corner.
+     - moderate
+     - Bit 0 and the dummy sit on a diagonal at the centre of the bank array.
+     - pending with the drawn core (vco_core_layout)
+   * - 26
+     - The stress bench probes hierarchical nodes that vanish from a flat
+       extracted netlist.
+     - moderate
+     - The probed nets are labelled in the top cell of the core and read by
+       their flat names.
+     - pending with the drawn core (stress bench on the extracted core)
+   * - 27
+     - Frequency settling after enable has no row, and a vvar 0.08 V off
+       leaves the frequency 7 MHz off for about 240 ns.
+     - moderate
+     - Printed by the crossings run at every locked corner and recorded there.
+     - pending with the crossings record

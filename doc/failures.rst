@@ -162,3 +162,97 @@ after enable and the frequency drifts for that long. An ideal vvar source in a
 diagnostic copy shortened start-up by only about 2.5 ns, so it is not the
 start-up lever. A stronger vvar pull-up or a vvar held while disabled is the
 fix, to come with the plan review above; no change is in yet.
+
+Start-up at freq_low: the disabled state redesigned
+---------------------------------------------------
+
+The start-up row missed at freq_low (58.2 ns in run 3) because the disabled
+tank rested at 1.055 V with MN's gate at vss. After enable the coupling
+capacitor CN had to lose about 0.9 V of charge through RN while the tank
+common mode fell to 0.615 V, and the oscillation decayed from 3.7 mV to about
+0.16 mV before it could grow. Each design below was run as one ngspice
+transient of a scratch copy of the macro at freq_low (band 0, bias code 0,
+80 ns, en rising at 5 ns, start-up read with the startup bench's measure),
+and the last with ``signoff sim signoff/rhotank.toml startup``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Disabled state
+     - startup_ns at freq_low
+     - Disabled current at tt
+   * - Run 3 design (vbn at vss, the tank free at 1.055 V)
+     - 58.7
+     - 134 uA above iref
+   * - MP gate pulled to vdd by a 1 um PMOS, tank held at 0.6 V by two NMOS
+       switches to an ideal level
+     - 51.0
+     - RP then carries (vdd - 0.6 V) / 20 kohm, about 30 uA, into the hold,
+       and the tank only reached 0.88 V
+   * - MN trickled by an ideal 2.6 Mohm from enb into a diode (vbn 0.32 V,
+       tank 0.76 V)
+     - 36.7 (20.1 at tt)
+     - about 80 uA in MP and MN
+   * - The same with 1 Mohm
+     - 33.8
+     - not measured, above the 2.6 Mohm case
+   * - Trickle from a 0.15/100 um PMOS into a 1.08 um diode, buffers and
+       bank dividers gated by en
+     - 41.8 (22.6 at tt)
+     - 5.2 uA
+   * - The same with a 0.15/50 um PMOS
+     - 40.3 (21.7 at tt)
+     - not measured, above 5.2 uA
+   * - The 100 um trickle with the vvar copy fed from the iref pin, so that
+       vvar stays live
+     - 38.6
+     - 21.6 uA, because the vvar generator then draws its 11 uA
+
+The fifth was adopted. The tank cannot rest at its running level without
+current, because RP ties MP's gate to the tank: with the gate pulled off, RP
+carries current into any hold, and with the gate free, MP runs. With MN's
+gate a little below threshold instead of at vss, MP and MN together carry
+about 5 uA, the tank rests near 0.87 V (0.89 V at freq_low), and CN holds only
+about 0.35 V more than in operation. In the working-tree sign-off run of
+commit 9385e21 the row read 41.8 ns at freq_low and 13.8 to 23.5 ns at the
+other corners. A live vvar gained 3 ns more but does not fit the disabled
+current until the vvar generator is rebuilt for about 1 uA.
+
+Current while disabled
+----------------------
+
+With en at 0 the macro of run 3 drew 184 uA from vdd at band 8, 134 uA above
+the reference: about 117 uA of class-A current in the buffers, whose self-biased
+first inverters sat at their trip point, 6 uA in each bank divider at 1, and
+11 uA in the vvar generator. Both outputs sat at 0.48 to 0.67 V, mid-rail into
+the dividers. Each buffer now has a footer under its first inverter and a
+pull-up on its output, both driven by en, so while disabled the first stage
+sits at vdd, R1 carries nothing and the output is held low. A NOR with enb
+replaces the true-bit inverter of each bank bit, so no divider draws while
+disabled. With the trickle above, ``signoff sim signoff/rhotank.toml current
+--corner tt`` reads 5.25 uA at band 15 (the disabled_current row, 10 uA at
+most) and 1.236 mA in operation (the supply_current row, 1.25 mA at most).
+The gating costs about 5 uA of the supply current margin, which is now 14 uA.
+
+Output swing counted the overshoot
+----------------------------------
+
+The output_swing row read 104.9% in run 3 because the peak-to-peak of each
+cycle counted the overshoot of the buffer output past both rails. An output
+that overshoots one rail and falls short of the other still read above 100%.
+The row now takes, for each cycle, the reach between vss and vdd with anything
+beyond a rail clipped, and reads exactly 100% for a rail-to-rail clock.
+
+Short windows refused at the cold corners
+-----------------------------------------
+
+The first short windows, 17 ns from a kicked start with the last 20 cycles
+measured, were refused in the working-tree sign-off run of the gated design:
+the period drifted 0.0141% between the halves of the window at freq_high
+(coverage, limit 0.01%) and 0.0103% at slow_cold (kvco), and the duty cycle
+drifted 0.53 points at slow_cold (limit 0.5). After the kick the tank common
+mode, vbn and vvar move 10 to 25 mV to their running values with a time
+constant near 4.5 ns at -40 C, and the buffer self-bias moves the duty cycle
+with a similar one. The frequency benches now run 20 ns and the duty bench
+19 ns, which ``signoff sim`` passed at freq_high (coverage) and slow_cold
+(kvco and duty).
