@@ -37,8 +37,37 @@ sim: setup netlist
 test: setup
 	$(PYTHON) -m pytest -v tests
 
-check: setup netlist
+check: setup netlist layout
 	signoff run $(CONFIG)
+
+# Drawn core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/gds/vco_core.gds
+CORE_SCHEMATIC := build/netlist/vco_core.spice
+
+.PHONY: layout plot
+
+layout: $(CORE_GDS) $(CORE_SCHEMATIC)
+
+# Draw the core in Magic, then add the resistor marker that Magic leaves out
+$(CORE_GDS): layout/vco_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@ build/gds/vco_core.magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl </dev/null
+	$(PYTHON) layout/extblock.py build/gds/vco_core.magic.gds $@
+
+# Join the core and the two leaves it calls for LVS
+$(CORE_SCHEMATIC): spice/vco_core.spice build/netlist/vco_pair.spice build/netlist/vco_tank.spice
+	cat $^ > $@
+
+# Picture of the drawn core
+plot: $(CORE_GDS)
+	$(PYTHON) layout/plot.py $(CORE_GDS) doc/vco_core_layout.png
 
 clean:
 	rm -rf build
+
+# Crossing runs outside CI, four signoff sim at a time
+.PHONY: crossings
+crossings: setup netlist
+	$(PYTHON) crossings/run.py

@@ -9,7 +9,7 @@ set wr_vecnames
 save v(ind_p) v(ind_n) v(iref)
 
 * Enable at 5 ns is the only stimulus
-tran 2p 60n 0 2p
+tran 2p 66n 0 2p
 meas tran iref_pin_v_en0 avg v(iref) from=3n to=4.9n
 wrdata startup.txt v(ind_p) v(ind_n)
 .endc

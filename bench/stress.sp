@@ -6,14 +6,14 @@ rhotank device voltages at the strongest codes
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vtune) v(ind_p) v(ind_n) v(xdut.xcore.xpair.gate_p) v(xdut.xcore.xpair.gate_n) v(xdut.xcore.xtank.gate_vp) v(xdut.xcore.xtank.gate_vn) v(xdut.xcore.xtank.unit_a0) v(xdut.xcore.xtank.unit_b0) v(xdut.xcore.xtank.unit_a3) v(xdut.xcore.xtank.unit_b3) v(xdut.xcore.xtank.switch0) v(xdut.xcore.xtank.switch3)
+save v(vdd) v(vtune) v(ind_p) v(ind_n) v(xdut.xcore.xpair_gate_p) v(xdut.xcore.xpair_gate_n) v(xdut.xcore.xtank_gate_vp) v(xdut.xcore.xtank_gate_vn) v(xdut.xcore.xtank_unit_a0) v(xdut.xcore.xtank_unit_b0) v(xdut.xcore.xtank_unit_a3) v(xdut.xcore.xtank_unit_b3) v(xdut.xcore.xtank_switch0) v(xdut.xcore.xtank_switch3)
 
 * Highest and lowest tune voltage
 tran 2p 17n 6n 2p
-wrdata stress_tune_high.txt v(vdd) v(vtune) v(ind_p) v(ind_n) v(xdut.xcore.xpair.gate_p) v(xdut.xcore.xpair.gate_n) v(xdut.xcore.xtank.gate_vp) v(xdut.xcore.xtank.gate_vn) v(xdut.xcore.xtank.unit_a0) v(xdut.xcore.xtank.unit_b0) v(xdut.xcore.xtank.unit_a3) v(xdut.xcore.xtank.unit_b3) v(xdut.xcore.xtank.switch0) v(xdut.xcore.xtank.switch3)
+wrdata stress_tune_high.txt v(vdd) v(vtune) v(ind_p) v(ind_n) v(xdut.xcore.xpair_gate_p) v(xdut.xcore.xpair_gate_n) v(xdut.xcore.xtank_gate_vp) v(xdut.xcore.xtank_gate_vn) v(xdut.xcore.xtank_unit_a0) v(xdut.xcore.xtank_unit_b0) v(xdut.xcore.xtank_unit_a3) v(xdut.xcore.xtank_unit_b3) v(xdut.xcore.xtank_switch0) v(xdut.xcore.xtank_switch3)
 alterparam vtune_v=0.2
 reset
 tran 2p 17n 6n 2p
-wrdata stress_tune_low.txt v(vdd) v(vtune) v(ind_p) v(ind_n) v(xdut.xcore.xpair.gate_p) v(xdut.xcore.xpair.gate_n) v(xdut.xcore.xtank.gate_vp) v(xdut.xcore.xtank.gate_vn) v(xdut.xcore.xtank.unit_a0) v(xdut.xcore.xtank.unit_b0) v(xdut.xcore.xtank.unit_a3) v(xdut.xcore.xtank.unit_b3) v(xdut.xcore.xtank.switch0) v(xdut.xcore.xtank.switch3)
+wrdata stress_tune_low.txt v(vdd) v(vtune) v(ind_p) v(ind_n) v(xdut.xcore.xpair_gate_p) v(xdut.xcore.xpair_gate_n) v(xdut.xcore.xtank_gate_vp) v(xdut.xcore.xtank_gate_vn) v(xdut.xcore.xtank_unit_a0) v(xdut.xcore.xtank_unit_b0) v(xdut.xcore.xtank_unit_a3) v(xdut.xcore.xtank_unit_b3) v(xdut.xcore.xtank_switch0) v(xdut.xcore.xtank_switch3)
 .endc
 .end

@@ -48,10 +48,10 @@ C {devices/lab_pin.sym} 1220 -1200 0 1 {name=l16 lab=vtune}
 T {matches MVP} 1260 -1210 0 0 0.2 0.2 {}
 
 T {Fixed capacitance} 1800 -1480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -1360 0 0 {name=CF model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -1360 0 0 {name=CF model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -1390 0 0 {name=l17 lab=ind_p}
 C {devices/lab_pin.sym} 1800 -1330 0 0 {name=l18 lab=ind_n}
-T {0.25 pF, places band 8 at 0.6 V near 2.44 GHz} 1840 -1370 0 0 0.2 0.2 {}
+T {0.235 pF, places band 8 at 0.6 V near 2.44 GHz on the drawn core} 1840 -1370 0 0 0.2 0.2 {}
 
 T {Bank units, bit k repeated 2^k times} 300 -1000 0 0 0.3 0.3 {}
 T {35 fF per side, 12 to 14 fF differential step per unit} 300 -970 0 0 0.2 0.2 {}

@@ -256,3 +256,46 @@ constant near 4.5 ns at -40 C, and the buffer self-bias moves the duty cycle
 with a similar one. The frequency benches now run 20 ns and the duty bench
 19 ns, which ``signoff sim`` passed at freq_high (coverage) and slow_cold
 (kvco and duty).
+
+Frequency on the drawn core
+---------------------------
+
+The first drawn core read 2.495 GHz at band 15 and 0.2 V tune at tt, against
+2.753 GHz on the schematic with its estimated wire loads (core bench, then
+coverage bench). Wiring between the unit_a and unit_b nets crossed the off
+switches, the dummies were tied to the tank, a TopMetal1 plane lay over the
+arrays, and source and drain strips ran on two metals (6.75 fF from drain to
+source in MN alone). Separating the two sides of the bank, floating the
+dummies, TopMetal1 strips per row, Metal2 off the strips and gate_n moved out
+from under CF brought the extracted capacitance on ind_p to 16.7 fF to vss
+(24.4 fF with vdd, 52.0 fF of wiring in all) and on ind_n to 19.8 fF (20.3 fF,
+49.3 fF), against the 60 fF per side that Cwire_ind_p and Cwire_ind_n stood
+for. With the drawn core in the macro and those two loads removed, the centre
+code read 2.408 GHz at tt (``signoff sim signoff/rhotank.toml osc``), 1.1%
+below the schematic's 2.436 GHz and 8 MHz above the centre_frequency row's
+2.40 GHz. CF was trimmed from 13 to 12.6 um (0.25 to 0.235 pF) in the
+schematic and the layout, and the same bench then read 2.443 GHz.
+
+The extraction holds no resistance, so the route resistance was estimated
+from the kit's sheet and via resistances and the cut counts in the GDS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Estimate
+     - Effect
+   * - ind_p or ind_n, TopMetal2 spine, TopVia2 fields and bank-row crossings
+     - 0.2 to 0.3 ohm per side
+     - about 0.5 ohm in series with the 12.3 ohm of the inductor, about 4%
+       of the tank Q
+   * - MP drain stack, MN drain stack
+     - 2.6 ohm, 5 ohm
+     - in series with the transistors, not with the tank capacitance
+   * - bank feed of one unit, both sides
+     - 35 to 40 ohm, mostly one cut per switch strip
+     - against a switch of about 165 ohm, an on unit's Q falls from about 25
+       to about 20
+   * - varactor gate path, each side, and the vtune link
+     - 8.6 ohm and 2.5 ohm
+     - about 20 ohm around the varactor's differential loop

@@ -21,9 +21,10 @@ KVCO_BIAS = (4, 0, 7)
 
 # Terminal nets of every sg13_lv device whose nodes can leave the rails.
 # Devices with all terminals between vss and vdd cannot exceed vdd, which is
-# below the 1.5 V rating, so they are not listed.
-PAIR = "xdut.xcore.xpair."
-TANK_CELL = "xdut.xcore.xtank."
+# below the 1.5 V rating, so they are not listed. The core is extracted flat,
+# so its inner nets go by the names labelled in its layout.
+PAIR = "xdut.xcore.xpair_"
+TANK_CELL = "xdut.xcore.xtank_"
 STRESSED_DEVICES = {
     "MP": ("vdd", PAIR + "gate_p", "ind_p", "vdd"),
     "MN": ("ind_n", PAIR + "gate_n", "0", "0"),

@@ -7,10 +7,7 @@ Xbias vdd vss iref en bias0 bias1 bias2 vbn vvar vco_bias
 Xbuffer_p ind_p out_p vdd vss en vco_buffer
 Xbuffer_n ind_n out_n vdd vss en vco_buffer
 
-* Estimated wire loads before layout
-* Tank wiring is 30 fF differential, shared as 60 fF per side to vss.
-Cwire_ind_p ind_p vss 60f
-Cwire_ind_n ind_n vss 60f
+* Estimated wire loads of the undrawn blocks
 Cwire_vbn vbn vss 10f
 Cwire_vvar vvar vss 10f
 Cwire_out_p out_p vss 5f
