@@ -44,10 +44,11 @@ check: setup netlist layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/gds/vco_core.gds
 CORE_SCHEMATIC := build/netlist/vco_core.spice
+CORE_EXTRACTED := build/extracted/vco_core.reduced.spice
 
 .PHONY: layout plot
 
-layout: $(CORE_GDS) $(CORE_SCHEMATIC)
+layout: $(CORE_GDS) $(CORE_SCHEMATIC) $(CORE_EXTRACTED)
 
 # Draw the core in Magic, then add the resistor marker that Magic leaves out
 $(CORE_GDS): layout/vco_core.tcl layout/extblock.py
@@ -60,6 +61,12 @@ $(CORE_GDS): layout/vco_core.tcl layout/extblock.py
 $(CORE_SCHEMATIC): spice/vco_core.spice build/netlist/vco_pair.spice build/netlist/vco_tank.spice
 	cat $^ > $@
 
+# Extract the core with Magic and merge its fingers, which the sign-off
+# configurations simulate
+$(CORE_EXTRACTED): $(CORE_GDS) $(CORE_SCHEMATIC) layout/extract.toml layout/reduce.py
+	signoff extract layout/extract.toml vco_core
+	$(PYTHON) layout/reduce.py build/extracted/vco_core.spice $@
+
 # Picture of the drawn core
 plot: $(CORE_GDS)
 	$(PYTHON) layout/plot.py $(CORE_GDS) doc/vco_core_layout.png
@@ -69,5 +76,5 @@ clean:
 
 # Crossing runs outside CI, four signoff sim at a time
 .PHONY: crossings
-crossings: setup netlist
+crossings: setup netlist layout
 	$(PYTHON) crossings/run.py

@@ -46,10 +46,12 @@ T {Six units feed the level
 and the replica} 440 50 0 0 0.2 0.2 {}
 T {One unit sets the
 replica current} 840 50 0 0 0.2 0.2 {}
-T {Level diode. At 6 uA in 2u/8u its VGS
+T {Level diode. At 6 uA in 2.3u/8u its VGS
 follows the replica offset from V_mid
-over ss cold, tt and ff hot, so vc stays
-within 10 mV of 0.6 V. An rppd level here
+over ss cold, tt and ff hot. It sits 25 mV
+lower than 2u/8u, because the drawn
+core's gate wiring flattens the low tune
+step at slow_cold. An rppd level here
 moved vc from 0.53 to 0.66 V over the
 resistor corners} 1240 50 0 0 0.2 0.2 {}
 T {Replica of the varactor, L = 0.5u
@@ -467,7 +469,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l131 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MNL
 l=8u
-w=2u
+w=2.3u
 ng=1
 m=1
 model=sg13_lv_nmos
