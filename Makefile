@@ -30,7 +30,7 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 # Main job: the VCO at typical
-sim: setup netlist
+sim: setup netlist layout
 	signoff sim $(CONFIG) osc --corner tt
 	signoff sim $(CONFIG) current --corner tt
 

@@ -153,8 +153,8 @@ names the pending entry that brings it.
      - While disabled a starved PMOS trickles a diode that holds vbn just
        below threshold, so MP and MN carry about 5 uA and the tank rests near
        0.87 V. The designs tried are in Design failures.
-     - startup row at every corner (41.8 ns worst, at freq_low); the second
-       enable and low iref in the crossings record
+     - startup row at every corner (47.1 ns worst, at freq_low, in run 4 of
+       the README); the second enable and low iref in the crossings record
    * - 19
      - Disabled at tt and band 8: 184 uA from vdd and both outputs mid-rail
        into the dividers.
@@ -208,15 +208,18 @@ names the pending entry that brings it.
      - Bit 0 cannot share the centroid of a 4 by 4 bank, whose centre falls on
        a cell corner.
      - moderate
-     - Bit 0 and the dummy sit on a diagonal at the centre of the bank array.
-     - pending with the drawn core (vco_core_layout)
+     - Bit 0 and the dummy sit on a diagonal at the centre of each 4 by 4
+       bank array, and bits 1 to 3 share its centroid.
+     - layout/vco_core.tcl (the bank pattern), read against the rule; drc and
+       lvs of signoff/vco_core.toml
    * - 26
      - The stress bench probes hierarchical nodes that vanish from a flat
        extracted netlist.
      - moderate
      - The probed nets are labelled in the top cell of the core and read by
        their flat names.
-     - pending with the drawn core (stress bench on the extracted core)
+     - device_stress row on the extracted core at every corner (1.490 V at
+       fast_hot in run 4 of the README)
    * - 27
      - Frequency settling after enable has no row, and a vvar 0.08 V off
        leaves the frequency 7 MHz off for about 240 ns.

@@ -299,3 +299,52 @@ from the kit's sheet and via resistances and the cut counts in the GDS:
    * - varactor gate path, each side, and the vtune link
      - 8.6 ohm and 2.5 ohm
      - about 20 ohm around the varactor's differential loop
+
+KVCO at slow_cold on the drawn core
+-----------------------------------
+
+The working-tree sign-off run with the drawn core (Magic's netlist, CF at
+12.6 um) read kvco_min at 38.4 MHz/V at slow_cold, bias code 7, against the
+row's 40 MHz/V, which the schematic had met (45.0 MHz/V). The extraction puts
+19 fF of wiring on each varactor gate node, 11 fF of it to vtune, so the
+varactor's share of the tank and the tuning range at band 8 fell about 10%
+(60.3 against 66.0 MHz at tt). The weakest step was 0.2 to 0.4 V at every
+corner, with the C-V centre at 0.648 V at slow_cold. The vvar level diode MNL
+was widened from 2 to 2.3 um, which the bias block bench showed to lower vvar
+by 20 to 28 mV over the corners. ``signoff sim`` of the kvco bench then read
+44.4 MHz/V at slow_cold and 41.2 MHz/V at freq_low, where the 0.8 to 1.0 V
+step is now the weakest. Run 4 of the README read 40.9 MHz/V at freq_low, a
+margin of 2%. A larger varactor, which would raise every step, needs the
+layout redrawn and was not tried.
+
+Magic's netlist too dear to simulate
+------------------------------------
+
+Magic extracts every finger of every transistor and every segment of the
+divider resistors as its own device: 134 MOS fingers and 100 rppd segments
+against 34 and 20 in the schematic. The working-tree sign-off run of the
+macro with that netlist spent 11,608 CPU-s, against 5,933 CPU-s for the
+schematic with 17 ns windows, both on a machine that another job kept busy.
+layout/reduce.py now merges the fingers that share their nets and length into
+one device with ng, joins series segments of rppd, and drops the shorted dummy
+capacitors, keeping 1,377 of the 1,453 parasitic capacitors. Both sign-off
+configurations simulate this netlist, and signoff compares it with the
+schematic. It is not the same as Magic's: the core bench read 2.740 GHz at tt
+and 2.653 GHz at freq_low against 2.760 and 2.675 GHz, and start-up at
+freq_low read 47.1 ns in run 4 against 43.1 ns with Magic's netlist
+(``signoff sim``). The merged devices are modelled with nf equal to the
+finger count, as the schematic is. Which of the two the silicon follows more
+closely was not found out.
+
+CI time above 6,000 CPU-seconds
+-------------------------------
+
+Run 4 of the README, the clean-clone CI run of commit 2693577 with the
+reduced netlist, spent 6,509 CPU-s while another job used four of the eight
+cores. The steady-state benches were cut from 45 to 60 ns to 19 or 20 ns and
+start-up from 150 to 66 ns; shorter windows were refused by the drift check at
+the cold corners (see above). Replacing the stacks of the vvar copy by single
+long devices would have made each transient about 23% cheaper (14.1 against
+18.2 CPU-s for one 16 ns transient at tt), but it moved vvar by 0.2 to 0.4 V
+and made it follow the bias code, so it was not kept. A clean measurement of
+the CPU time is still owed.
