@@ -1,0 +1,17 @@
+rhotank frequency settling after enable
+.param band=0 bias=0 vtune_v=0.6 en_start=0 t_en=5n kick=0
+.include bench/fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ind_p) v(ind_n)
+
+* Enable at 5 ns and record 600 ns after it
+* The frequency approaches its final value with the 100 ns time constant of
+* the tune line, and 400 ns still left 0.6 MHz to go at tt.
+tran 2p 605n 0 2p
+wrdata settling.txt v(ind_p) v(ind_n)
+.endc
+.end

@@ -1,0 +1,29 @@
+rhotank start-up with a low reference current
+.param band=0 bias=0 vtune_v=0.6 en_start=0 t_en=5n kick=0
+.include bench/fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ind_p) v(ind_n)
+
+* Run 10% and 20% below the nominal 50 uA
+* The record runs 120 ns past the edge, longer than the startup bench, so
+* that a slower start-up is still measured.
+alterparam iref_a=45u
+reset
+let iref45_ua = @iref[dc]*1e6
+print iref45_ua
+tran 2p 125n 0 2p
+wrdata startup_iref45.txt v(ind_p) v(ind_n)
+destroy all
+
+alterparam iref_a=40u
+reset
+let iref40_ua = @iref[dc]*1e6
+print iref40_ua
+tran 2p 125n 0 2p
+wrdata startup_iref40.txt v(ind_p) v(ind_n)
+.endc
+.end
