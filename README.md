@@ -33,7 +33,7 @@ exited 0, with 162 tests passed, 0 violations from layout/rules.py on the
 drawn core, and `SIGNOFF OPEN` for both configurations, every failed item
 being on the pending list. It took 27 min 27 s of wall time and 6,509 s of CPU
 (6,471.7 user and 37.4 system) on 8 cores. During the run another job, the
-crossing runs of doc/crossings.rst, kept four of the eight cores busy, so this
+crossing runs of `make crossings` on a copy of the tree, kept four of the eight cores busy, so this
 CPU figure was taken on a loaded machine and is not a clean measurement; it
 is 8% over the 6,000 CPU-seconds that CI is held to, and that gap is listed in
 signoff/pending. Of the CPU time, `signoff run signoff/rhotank.toml` spent
