@@ -30,7 +30,6 @@ FIGURES = {
     "duty": ["duty_min_pct", "duty_max_pct"],
     "startup_again": ["first_startup_ns", "off_pp_mv", "startup_ns"],
     "startup_iref": ["iref45_ua", "startup_iref45_ns", "iref40_ua", "startup_iref40_ns"],
-    "startup_long": ["startup_ns"],
     "settling": ["final_freq_ghz", "record_after_enable_ns", "tail_deviation_mhz",
                  "tail_drift_mhz", "freq_settle_ns"],
 }
@@ -56,32 +55,30 @@ LOG_FIGURE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)")
 @dataclass
 class Case:
     name: str
-    title: str
     bench: str
     corners: list
     samples: int = 0
 
 
 CASES = [
-    Case("skewed", "Skewed process at the supply and temperature extremes", "duty", SKEWED, 10),
-    Case("skewed", "Skewed process at the supply and temperature extremes", "osc", SKEWED),
-    Case("skewed", "Skewed process at the supply and temperature extremes", "startup", SKEWED),
-    Case("low_supply", "Slow and cold, fast and hot at 1.08 V", "duty", LOW_SUPPLY, 10),
-    Case("low_supply", "Slow and cold, fast and hot at 1.08 V", "osc", LOW_SUPPLY),
-    Case("low_supply", "Slow and cold, fast and hot at 1.08 V", "startup", LOW_SUPPLY),
-    Case("passives", "Passives at opposite extremes, 1.2 V, 27 C", "osc", PASSIVES),
-    Case("passives", "Passives at opposite extremes, 1.2 V, 27 C", "coverage", PASSIVES),
-    Case("passives", "Passives at opposite extremes, 1.2 V, 27 C", "startup", PASSIVES),
-    Case("enable_again", "Start-up after a second enable edge", "startup_again", LOCKED),
-    Case("iref_low", "Start-up with iref 10% and 20% low", "startup_iref",
-         ["slow_cold", "freq_low"]),
-    Case("startup_mismatch", "Start-up with mismatch", "startup", ["freq_low"], 10),
-    Case("freq_settling", "Frequency settling after enable", "settling", LOCKED),
+    Case("skewed", "duty", SKEWED, 10),
+    Case("skewed", "osc", SKEWED),
+    Case("skewed", "startup", SKEWED),
+    Case("low_supply", "duty", LOW_SUPPLY, 10),
+    Case("low_supply", "osc", LOW_SUPPLY),
+    Case("low_supply", "startup", LOW_SUPPLY),
+    Case("passives", "osc", PASSIVES),
+    Case("passives", "coverage", PASSIVES),
+    Case("passives", "startup", PASSIVES),
+    Case("enable_again", "startup_again", LOCKED),
+    Case("iref_low", "startup_iref", ["slow_cold", "freq_low"]),
+    Case("startup_mismatch", "startup", ["freq_low"], 10),
+    Case("freq_settling", "settling", LOCKED),
 ]
 
 # Rough CPU seconds of one run, to start the longest first
 COST = {"osc": 50, "coverage": 50, "startup": 85, "duty": 50, "startup_again": 350,
-        "startup_iref": 320, "startup_long": 160, "settling": 780}
+        "startup_iref": 320, "settling": 780}
 
 
 @dataclass
