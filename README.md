@@ -38,7 +38,7 @@ CPU figure was taken on a loaded machine and is not a clean measurement; it
 is 8% over the 6,000 CPU-seconds that CI is held to, and that gap is listed in
 signoff/pending. Of the CPU time, `signoff run signoff/rhotank.toml` spent
 1,565 s of wall time on its spec checks. Run 5, the same command on a clean
-clone of commit 10b9921, which adds only text and the crossing files, exited 0
+clone of commit 10b9921, which adds text, the crossing files and the layout prerequisite of make sim, exited 0
 with the same figures to the last digit, in 28 min 44 s of wall time and
 7,522 s of CPU, with the same crossing runs still busy on four cores.
 
