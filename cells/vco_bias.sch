@@ -9,10 +9,10 @@ T {Control inverters} 0 -1560 0 0 0.35 0.35 {}
 T {Small inverters that drive
 only switch gates} 40 -1250 0 0 0.2 0.2 {}
 T {Reference diode, 15 - code units} 0 -1140 0 0 0.35 0.35 {}
-T {Base array of 8 units. At 0.27u the
-code 4 diode is MN/9.7, set for
-start-up gm at code 0} 40 -950 0 0 0.2 0.2 {}
-T {Group of 4, same unit} 440 -950 0 0 0.2 0.2 {}
+T {Base of 8 units of 0.27u as fingers
+of one device. The code 4 diode is
+MN/9.7, set for start-up gm at code 0} 40 -950 0 0 0.2 0.2 {}
+T {Group of 4, same unit as fingers} 440 -950 0 0 0.2 0.2 {}
 T {Source switch, full vdd drive.
 4u per unit keeps MN within 0.4%
 of a plain diode at every corner} 440 -770 0 0 0.2 0.2 {}
@@ -25,24 +25,29 @@ device while disabled} 1740 -770 0 0 0.2 0.2 {}
 T {Dummy diode for en = 0} 2600 -1140 0 0 0.35 0.35 {}
 T {Same switch pair as the
 reference diode} 2640 -950 0 0 0.2 0.2 {}
-T {Eleven units hold the pin at the
-code 4 vbn while disabled} 3040 -770 0 0 0.2 0.2 {}
-T {Copy of the reference, same switched groups} 0 -640 0 0 0.35 0.35 {}
-T {Stacks of 4 units carry 0.19 of a
-unit current. Two stacks stand
-for the 8-unit base} 40 -450 0 0 0.2 0.2 {}
-T {One stack of 4 for group 4} 840 -450 0 0 0.2 0.2 {}
+T {Eleven unit fingers hold the pin at
+the code 4 vbn while disabled} 3040 -770 0 0 0.2 0.2 {}
+T {Copy of the reference at a quarter, same switched groups} 0 -640 0 0 0.35 0.35 {}
+T {One unit stands for each half of
+the 8-unit base. A quarter-scale copy
+needs 9 devices where stacks of 4,
+8 and 16 needed 36, and each device
+costs the same in every transient} 40 -450 0 0 0.2 0.2 {}
+T {One unit for group 4} 840 -450 0 0 0.2 0.2 {}
 T {Carries below 1 uA with
 under 1 mV of drop} 840 -270 0 0 0.2 0.2 {}
-T {Stack of 8 is half a stack
-of 4, for group 2} 1240 -450 0 0 0.2 0.2 {}
-T {Stack of 16 is a quarter,
-for group 1} 1640 -450 0 0 0.2 0.2 {}
+T {Stack of 2 is about half a
+unit, for group 2} 1240 -450 0 0 0.2 0.2 {}
+T {Stack of 4 is about a
+quarter, for group 1} 1640 -450 0 0 0.2 0.2 {}
 T {vvar generator} 0 -140 0 0 0.35 0.35 {}
-T {Mirror unit 2u/2u, 1.2 uA each.
-L = 2u for output resistance
-with 0.5 V of headroom} 40 50 0 0 0.2 0.2 {}
-T {Six units feed the level
+T {Ten 2u/2u fingers, about 1 uA each.
+L = 2u for output resistance with
+0.5 V of headroom. The width divides
+the copy down and sets vvar's level
+within 5 mV of the 36-unit copy at
+tt and freq_low} 40 50 0 0 0.2 0.2 {}
+T {Six fingers feed the level
 and the replica} 440 50 0 0 0.2 0.2 {}
 T {One unit sets the
 replica current} 840 50 0 0 0.2 0.2 {}
@@ -167,10 +172,10 @@ C {devices/lab_pin.sym} 1320 -1330 0 1 {name=l29 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 1320 -1270 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 -1300 0 0 {name=l31 sig_type=std_logic lab=bias2}
 C {devices/lab_pin.sym} 1320 -1300 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1000 0 0 {name=MD[7:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1000 0 0 {name=MD
 l=0.13u
-w=0.27u
-ng=1
+w=2.16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -179,10 +184,10 @@ C {devices/lab_pin.sym} 120 -1030 0 1 {name=l33 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -970 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -1000 0 0 {name=l35 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 120 -1000 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1000 0 0 {name=MG4[3:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1000 0 0 {name=MG4
 l=0.13u
-w=0.27u
-ng=1
+w=1.08u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -203,10 +208,10 @@ C {devices/lab_pin.sym} 520 -850 0 1 {name=l41 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 520 -790 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 -820 0 0 {name=l43 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 520 -820 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1000 0 0 {name=MG2[1:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1000 0 0 {name=MG2
 l=0.13u
-w=0.27u
-ng=1
+w=0.54u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -323,10 +328,10 @@ C {devices/lab_pin.sym} 2720 -850 0 1 {name=l81 sig_type=std_logic lab=dg}
 C {devices/lab_pin.sym} 2720 -790 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 -820 0 0 {name=l83 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2720 -820 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -820 0 0 {name=MDM[10:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -820 0 0 {name=MDM
 l=0.13u
-w=0.27u
-ng=1
+w=2.97u
+ng=11
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -335,7 +340,7 @@ C {devices/lab_pin.sym} 3120 -850 0 1 {name=l85 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 3120 -790 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3080 -820 0 0 {name=l87 sig_type=std_logic lab=dg}
 C {devices/lab_pin.sym} 3120 -820 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -500 0 0 {name=MC8A[3:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -500 0 0 {name=MC8A
 l=0.13u
 w=0.27u
 ng=1
@@ -343,11 +348,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -530 0 1 {name=l89 sig_type=std_logic lab=pg,s8a[2:0]}
-C {devices/lab_pin.sym} 120 -470 0 1 {name=l90 sig_type=std_logic lab=s8a[2:0],vss}
+C {devices/lab_pin.sym} 120 -530 0 1 {name=l89 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 120 -470 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -500 0 0 {name=l91 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 120 -500 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -500 0 0 {name=MC8B[3:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -500 0 0 {name=MC8B
 l=0.13u
 w=0.27u
 ng=1
@@ -355,11 +360,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -530 0 1 {name=l93 sig_type=std_logic lab=pg,s8b[2:0]}
-C {devices/lab_pin.sym} 520 -470 0 1 {name=l94 sig_type=std_logic lab=s8b[2:0],vss}
+C {devices/lab_pin.sym} 520 -530 0 1 {name=l93 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 520 -470 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 -500 0 0 {name=l95 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 520 -500 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MC4[3:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MC4
 l=0.13u
 w=0.27u
 ng=1
@@ -367,8 +372,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -530 0 1 {name=l97 sig_type=std_logic lab=pg,s4[2:0]}
-C {devices/lab_pin.sym} 920 -470 0 1 {name=l98 sig_type=std_logic lab=s4[2:0],c4}
+C {devices/lab_pin.sym} 920 -530 0 1 {name=l97 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 920 -470 0 1 {name=l98 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l99 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -320 0 0 {name=MCS4
@@ -383,7 +388,7 @@ C {devices/lab_pin.sym} 920 -350 0 1 {name=l101 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 920 -290 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 -320 0 0 {name=l103 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 920 -320 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=MC2[7:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=MC2[1:0]
 l=0.13u
 w=0.27u
 ng=1
@@ -391,8 +396,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -530 0 1 {name=l105 sig_type=std_logic lab=pg,s2[6:0]}
-C {devices/lab_pin.sym} 1320 -470 0 1 {name=l106 sig_type=std_logic lab=s2[6:0],c2}
+C {devices/lab_pin.sym} 1320 -530 0 1 {name=l105 sig_type=std_logic lab=pg,s2}
+C {devices/lab_pin.sym} 1320 -470 0 1 {name=l106 sig_type=std_logic lab=s2,c2}
 C {devices/lab_pin.sym} 1280 -500 0 0 {name=l107 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1320 -500 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -320 0 0 {name=MCS2
@@ -407,7 +412,7 @@ C {devices/lab_pin.sym} 1320 -350 0 1 {name=l109 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 1320 -290 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 -320 0 0 {name=l111 sig_type=std_logic lab=b1n}
 C {devices/lab_pin.sym} 1320 -320 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=MC1[15:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=MC1[3:0]
 l=0.13u
 w=0.27u
 ng=1
@@ -415,8 +420,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -530 0 1 {name=l113 sig_type=std_logic lab=pg,s1[14:0]}
-C {devices/lab_pin.sym} 1720 -470 0 1 {name=l114 sig_type=std_logic lab=s1[14:0],c1}
+C {devices/lab_pin.sym} 1720 -530 0 1 {name=l113 sig_type=std_logic lab=pg,s1[2:0]}
+C {devices/lab_pin.sym} 1720 -470 0 1 {name=l114 sig_type=std_logic lab=s1[2:0],c1}
 C {devices/lab_pin.sym} 1680 -500 0 0 {name=l115 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1720 -500 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -320 0 0 {name=MCS1
@@ -431,10 +436,10 @@ C {devices/lab_pin.sym} 1720 -350 0 1 {name=l117 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 1720 -290 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -320 0 0 {name=l119 sig_type=std_logic lab=b0n}
 C {devices/lab_pin.sym} 1720 -320 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPM[1:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPM
 l=2u
-w=2u
-ng=1
+w=20u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -443,10 +448,10 @@ C {devices/lab_pin.sym} 120 -30 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l122 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l123 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPL[5:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPL
 l=2u
-w=2u
-ng=1
+w=12u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

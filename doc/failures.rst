@@ -346,5 +346,62 @@ start-up from 150 to 66 ns; shorter windows were refused by the drift check at
 the cold corners (see above). Replacing the stacks of the vvar copy by single
 long devices would have made each transient about 23% cheaper (14.1 against
 18.2 CPU-s for one 16 ns transient at tt), but it moved vvar by 0.2 to 0.4 V
-and made it follow the bias code, so it was not kept. A clean measurement of
-the CPU time is still owed.
+and made it follow the bias code, so it was not kept.
+
+Run 6 of the README, the clean-clone CI run of commit 691e78d, spent 7,654
+CPU-s in 17 min 48 s, with only short model experiments on other cores for
+about five of those minutes. That is 28% over, before the model adds its
+own bench and fault. ngspice's accounting of a 6 ns osc transient at tt put
+10.6 of its 12.2 s in the device load, and 97 of the macro's 161 PSP
+devices were in vco_bias, whose nodes sit at DC in every steady-state
+bench: with the bias replaced by ideal sources, for timing only, the 20 ns
+osc transient took 14.1 s against 28.4 s. Shorter windows were no way out,
+because 20-cycle windows ending before 18.5 ns were refused at slow_cold and
+freq_high. Neither a looser reltol, a larger trtol, the trapezoidal method
+nor device bypass changed the cost by more than the run-to-run spread.
+
+The bias was therefore redrawn with the same function in fewer devices:
+
+- The unit arrays in parallel (MD, MG4, MG2, MDM, MPL and MPM) became single
+  devices with the units as fingers, at the same width per finger. The osc
+  frequency at tt moved 52 kHz.
+- The copy of the reference for the vvar generator runs at four times its
+  current: single units stand for the two stacks of 4 of the base and for the
+  stack of 4 of group 4, and stacks of 2 and 4 for the stacks of 8 and 16, so
+  9 devices do the work of 36. MPM, the PMOS diode that takes the copy, was
+  widened from 4 to 20 um to divide it back. vvar at bias code 4 moved +2.1,
+  -5.2, +11.5, +3.4 and -0.9 mV at tt, slow_cold, fast_hot, freq_high and
+  freq_low (operating points), and the supply current at code 4 rose 10 uA.
+  The single units have more flicker noise than the stacks that they replace,
+  and carry about a fifth of the low-frequency noise on the varactor drive at
+  tt in the model.
+
+The bias now has 44 devices instead of 97, and the 20 ns osc transient at tt
+costs 20.0 CPU-s run alone. With eight simulations at a time on this
+eight-core machine, the same transient cost 21.5 to 28.7 s (memory
+contention), so CI now runs signoff two simulations at a time, as a two-core
+CI machine would. The working-tree sign-off run of the macro with the new
+bias and the model (eight at a time) spent 6,324 CPU-s in 15 min 23 s.
+
+KVCO window refused at slow_cold with the new bias
+--------------------------------------------------
+
+In the working-tree sign-off run of the redrawn bias, the kvco bench at
+slow_cold refused its window at bias code 0 and 0.6 V: the period drifted
+0.0102% between the halves against the 0.01% that the drift check allows.
+osc at slow_cold (lowest codes) reached 0.0092% in the same run. The drift
+is the tank common mode, which settles through RP and CP with a time
+constant near 2.4 ns after the kick, so each frequency bench (osc, coverage,
+kvco, pushing, core and the model's transients) now runs 21 ns and measures
+after 10 ns, 1 ns later than before, which shrinks the drift to about two
+thirds. The duty bench keeps its 19 ns, because its own drift check passed
+with room.
+
+Model operating points lost in the log
+--------------------------------------
+
+The model's first sign-off run failed at slow_cold and freq_high with "no
+operating point for point 74": ngspice wrote a gmin-stepping note to stderr
+in the middle of the line that carried the operating point on stdout. The
+model now keeps stdout and stderr in separate files, parses only stdout,
+and still fails on an error in either.
