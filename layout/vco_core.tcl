@@ -223,13 +223,14 @@ for {set row 0} {$row < 6} {incr row} {
 
 # Join the top plates with TopMetal1 strips along the active rows and down
 # the outer and inner active columns. The strips stay 2.2 um clear of the
-# dummies' own TopMetal1, so row 3 is cut at its dummy.
+# dummies' own TopMetal1, so a row is cut at its dummy.
 set top_pad 2.215
 foreach side {-1 1} {
     foreach row {1 2 3 4} {
         set y [row_y $row]
         set spans [list 1 4]
-        if {$row == 3} {set spans [list 1 2 4 4]}
+        set dummy [lsearch [lindex $pattern [expr {$row - 1}]] D]
+        if {$dummy >= 0} {set spans [list 1 $dummy [expr {$dummy + 2}] 4]}
         foreach {first last} $spans {
             rect m6 [expr {[column_x $side $first] + $side * $top_pad}] [expr {$y - 1.2}] \
                 [expr {[column_x $side $last] - $side * $top_pad}] [expr {$y + 1.2}]

@@ -36,11 +36,12 @@ class Drift(NamedTuple):
     period: float
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of vector name to array, with "time" first. Lines that
-    begin with '#' are skipped.
+    Returns a dict of vector name to array, with the scale ("time", or
+    "frequency" for an AC record) first. Lines that begin with '#' are
+    skipped.
     """
     path = Path(path)
 
@@ -76,10 +77,10 @@ def read_wrdata(path):
                 raise MeasureError(
                     f"{path}, line {number}: no header of vector names "
                     f"(write the file with set wr_vecnames)")
-            if fields[0] != "time":
+            if fields[0] != scale:
                 raise MeasureError(
                     f"{path}, line {number}: first vector is {fields[0]!r}, "
-                    f"not 'time'")
+                    f"not {scale!r}")
             if len(set(fields)) != len(fields):
                 repeated = sorted({name for name in fields if fields.count(name) > 1})
                 raise MeasureError(
@@ -108,7 +109,7 @@ def read_wrdata(path):
             row.append(value)
         if previous_time is not None and row[0] <= previous_time:
             raise MeasureError(
-                f"{path}, line {number}: time {fields[0]} does not rise above "
+                f"{path}, line {number}: {scale} {fields[0]} does not rise above "
                 f"the row before ({previous_time:.9g})")
         previous_time = row[0]
         rows.append(row)
@@ -123,7 +124,7 @@ def read_wrdata(path):
             f"file looks cut short")
     if len(rows) < MINIMUM_POINTS:
         raise MeasureError(
-            f"{path}: {len(rows)} time points, at least {MINIMUM_POINTS} needed")
+            f"{path}: {len(rows)} {scale} points, at least {MINIMUM_POINTS} needed")
 
     columns = np.array(rows, dtype=float).T
     return {name: columns[index] for index, name in enumerate(names)}
