@@ -76,22 +76,23 @@ def oscillation_frequency(frequencies, core_admittance, inductance, resistance,
                           coupling_phase=None, added_capacitance=0.0):
     """Frequency at which the tank's susceptance sums to zero.
 
-    B(w) = Im Y_core - Re Y_core tan(phi) + w dC + Im Y_L = 0
+    B(w) = Im Y_core - Re(Y_core + Y_L) tan(phi) + w dC + Im Y_L = 0
 
     Y_core is the small-signal admittance of everything but the inductor at
-    the operating point. At that point the pair's conductance exceeds the
-    loss; in steady state its fundamental just cancels the loss, so the
-    quadrature current that the coupling lead phi adds shrinks in proportion,
-    which the second term carries. dC corrects the varactor from its
-    small-signal to its large-signal capacitance.
+    the operating point. There the pair's conductance exceeds the loss of the
+    core and the inductor; in steady state its fundamental just cancels that
+    loss, so the quadrature current that the coupling lead phi adds shrinks
+    in proportion, which the second term carries. dC corrects the varactor
+    from its small-signal to its large-signal capacitance.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     core_admittance = np.asarray(core_admittance, dtype=complex)
     omega = 2 * np.pi * frequencies
+    coil = inductor_admittance(omega, inductance, resistance)
     phase = np.zeros_like(frequencies) if coupling_phase is None else np.asarray(coupling_phase)
-    susceptance = (core_admittance.imag - core_admittance.real * np.tan(phase)
+    susceptance = (core_admittance.imag - (core_admittance + coil).real * np.tan(phase)
                    + omega * np.broadcast_to(added_capacitance, omega.shape)
-                   + inductor_admittance(omega, inductance, resistance).imag)
+                   + coil.imag)
     return _single_root(frequencies, susceptance, "tank susceptance")
 
 
@@ -152,7 +153,7 @@ def least_overlap(curves):
 # Phase noise
 
 def white_phase_noise(current_density, charge, offset):
-    """Phase noise in dBc/Hz from a white current across the tank.
+    """Phase noise, as a ratio per hertz, from a white current across the tank.
 
     L(df) = Gamma_rms^2 (i_n^2 / df) / (2 q_max^2 (2 pi df)^2)
 
@@ -261,16 +262,6 @@ def device_noise(columns, prefix="onoise_"):
     return noise
 
 
-def flicker_noise(columns, prefix="onoise_"):
-    """Flicker part of each device's noise in V^2/Hz."""
-    noise = {}
-    for name, column_list in columns.items():
-        if name.startswith(prefix) and name.endswith("_flicker"):
-            device = name[len(prefix):-len("_flicker")]
-            noise[device] = noise.get(device, 0.0) + sum(np.asarray(c) ** 2 for c in column_list)
-    return noise
-
-
 # Netlist
 
 def subcircuits(text):
@@ -290,6 +281,8 @@ def subcircuits(text):
         elif current and keyword[0] == "x":
             nodes = [field.lower() for field in fields[1:] if "=" not in field]
             cells[current][1].append((keyword, nodes[:-1], nodes[-1]))
+        elif current and keyword[0] == "r":
+            cells[current][1].append((keyword, [field.lower() for field in fields[1:3]], "r"))
     return cells
 
 
@@ -332,8 +325,8 @@ def noise_group(device, core):
     path = ".".join(parts[1:-1])
     if path.startswith("xdut.xcoil"):
         return "inductor"
-    if path.startswith("xdut.xcore."):
-        inner = path[len("xdut.xcore."):]
+    if path == "xdut.xcore" or path.startswith("xdut.xcore."):
+        inner = path[len("xdut.xcore."):] or parts[-1]
         for name, group in core.items():
             if inner == name or inner.startswith(name + "."):
                 return group
@@ -672,8 +665,10 @@ def run(corner):
     emit("kvco_mhz_v", abs(curves[CENTRE_BAND, -1] - curves[CENTRE_BAND, 0]) / (TUNE[-1] - TUNE[0]) / 1e6)
     emit("kvco_min_mhz_v", np.abs(slopes).min() / 1e6)
     emit("kvco_max_mhz_v", np.abs(slopes).max() / 1e6)
+    # Pushing holds the amplitude of the centre transient, so it leaves out
+    # the change of swing with vdd that dominates the transistors' pushing
     push = frequencies[len(BANDS) * len(TUNE):]
-    emit("pushing_mhz_v", abs(push[-1] - push[0]) / (supplies[-1] - supplies[0]) / 1e6)
+    emit("pushing_fixed_amplitude_mhz_v", abs(push[-1] - push[0]) / (supplies[-1] - supplies[0]) / 1e6)
 
     # Drift with temperature, supply, process and extraction at the coverage ends
     margins(corner, device, amplitude, names, curves)

@@ -1,6 +1,7 @@
 """Tests of the VCO model's equations and records"""
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -65,6 +66,18 @@ def test_coupling_lead_with_net_gain_pulls_the_frequency():
     added = 1e-3 * math.tan(0.05) / (2 * math.pi * plain)
     assert pulled == pytest.approx(model.series_resonance(L, 0.0, C + added), rel=5e-4)
     assert pulled < plain
+
+
+def test_coupling_lead_does_nothing_once_the_loss_is_cancelled():
+    # With Re(Y_core) = -Re(Y_L) the pair's net conductance is zero, as in
+    # steady state, so the lead has no excess current to shrink
+    resistance = 12.3
+    coil = model.inductor_admittance(2 * np.pi * FREQUENCIES, L, resistance)
+    core = tank(C) - coil.real
+    phase = np.full_like(FREQUENCIES, 0.05)
+    plain = model.oscillation_frequency(FREQUENCIES, core, L, resistance)
+    led = model.oscillation_frequency(FREQUENCIES, core, L, resistance, phase)
+    assert led == pytest.approx(plain, rel=1e-9)
 
 
 def test_susceptance_without_a_root_fails():
@@ -199,10 +212,13 @@ X0 ind_p xpair_gate_p vdd vdd sg13_lv_pmos w=57.6u l=0.13u
 X2 vtune xtank_gate_vp vtune vtune sg13_lv_pmos w=24u l=0.5u
 X8 xtank_unit_a1 xtank_switch1 xtank_unit_b1 vss sg13_lv_nmos w=16u l=0.13u
 X97 ind_p xpair_gate_p vss rppd l=38u w=0.5u
+Rfloat0 net_0_29 0 1e15
 .ends
 """
     groups = model.core_groups(netlist)
-    assert groups == {"x0": "pair", "x2": "varactor", "x8": "switches", "x97": "pair"}
+    assert groups == {"x0": "pair", "x2": "varactor", "x8": "switches", "x97": "pair",
+                      "rfloat0": "switches"}
+    assert model.noise_group("r.xdut.xcore.rfloat0", groups) == "switches"
     assert model.noise_group("n.xdut.xcore.x2.nsg13_lv_pmos", groups) == "varactor"
     assert model.noise_group("r.xdut.xcoil.r1", groups) == "inductor"
     assert model.noise_group("n.xdut.xbias.xmns.nsg13_lv_nmos", groups) == "varactor"
@@ -212,6 +228,31 @@ X97 ind_p xpair_gate_p vss rppd l=38u w=0.5u
 def test_unknown_core_device_fails():
     with pytest.raises(MeasureError, match="not in the netlist"):
         model.noise_group("n.xdut.xcore.x999.nsg13_lv_pmos", {"x0": "pair"})
+
+
+def test_deck_output_is_read_apart_from_the_notes(tmp_path, monkeypatch):
+    # ngspice writes its notes to stderr, which must not split a line of stdout
+    stub = tmp_path / "bin" / "ngspice"
+    stub.parent.mkdir()
+    stub.write_text("#!/bin/sh\nprintf 'model_op 1 -0.8837 '\n"
+                    "echo 'Note: Starting dynamic gmin stepping' >&2\n"
+                    "printf -- '-0.8837\\n'\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stub.parent}:{os.environ['PATH']}")
+    corner = type("Corner", (), {"folder": tmp_path})()
+    text = model.run_deck(corner, "stub", "title\n.end\n")
+    assert "model_op 1 -0.8837 -0.8837" in text
+
+
+def test_deck_with_an_error_note_fails(tmp_path, monkeypatch):
+    stub = tmp_path / "bin" / "ngspice"
+    stub.parent.mkdir()
+    stub.write_text("#!/bin/sh\necho 'Error: no such plot' >&2\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stub.parent}:{os.environ['PATH']}")
+    corner = type("Corner", (), {"folder": tmp_path})()
+    with pytest.raises(MeasureError, match="ngspice failed on stub.sp"):
+        model.run_deck(corner, "stub", "title\n.end\n")
 
 
 def test_header_moves_to_typical_room_conditions():
