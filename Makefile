@@ -9,7 +9,7 @@ CONFIG := signoff/rhotank.toml
 CELLS := vco_pair vco_tank vco_bias vco_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist sim test check clean
+.PHONY: all setup netlist sim test check clean plots
 
 all: netlist
 
@@ -67,6 +67,13 @@ $(CORE_EXTRACTED): $(CORE_GDS) $(CORE_SCHEMATIC) layout/extract.toml layout/redu
 	signoff extract layout/extract.toml vco_core
 	$(PYTHON) layout/reduce.py build/extracted/vco_core.spice $@
 
+# Datasheet curves from a sign-off run, named by RUN
+RUN ?= the working tree
+RUN_FOLDER ?= build/signoff/rhotank
+plots:
+	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
+	$(PYTHON) doc/plots.py "$(RUN)" --folder $(RUN_FOLDER)
+
 # Picture of the drawn core
 plot: $(CORE_GDS)
 	$(PYTHON) layout/plot.py $(CORE_GDS) doc/vco_core_layout.png
@@ -74,7 +81,8 @@ plot: $(CORE_GDS)
 clean:
 	rm -rf build
 
-# Crossing runs outside CI, four signoff sim at a time
+# Crossing runs outside CI, WORKERS signoff sim at a time
+WORKERS ?= 4
 .PHONY: crossings
 crossings: setup netlist layout
-	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py $(WORKERS)

@@ -33,6 +33,12 @@ FIGURES = {
     "settling": ["final_freq_ghz", "record_after_enable_ns", "tail_deviation_mhz",
                  "tail_drift_mhz", "freq_settle_ns"],
 }
+FIGURES["osc_long"] = FIGURES["osc"]
+FIGURES["startup_long"] = ["startup_ns"]
+
+# Longer record of a bench, run again where the short one refuses its window
+LONGER = {"osc": "osc_long", "startup": "startup_long"}
+REFUSALS = ("not steady", "not settled")
 
 # Limits of the specification, by figure
 LIMITS = {
@@ -78,7 +84,7 @@ CASES = [
 
 # Rough CPU seconds of one run, to start the longest first
 COST = {"osc": 50, "coverage": 50, "startup": 85, "duty": 50, "startup_again": 350,
-        "startup_iref": 320, "settling": 780}
+        "startup_iref": 320, "settling": 780, "osc_long": 150, "startup_long": 160}
 
 
 @dataclass
@@ -101,11 +107,11 @@ class Run:
         return f"{self.case.bench} at {self.corner}{samples}"
 
 
-def simulate(run):
+def simulate(run, jobs=1):
     """Run one bench at one corner through signoff sim and read what it printed."""
     suffix = f"-{run.case.samples}" if run.case.samples else ""
     run.folder = OUT / "runs" / f"{run.case.bench}-{run.corner}{suffix}"
-    command = ["signoff", "sim", CONFIG, run.case.bench, "--corner", run.corner, "-j", "1",
+    command = ["signoff", "sim", CONFIG, run.case.bench, "--corner", run.corner, "-j", str(jobs),
                "--out", str(run.folder)]
     if run.case.samples:
         command += ["--samples", str(run.case.samples)]
@@ -275,8 +281,35 @@ def summary(runs, corners, cpu, wall):
     return "\n".join(lines), counts
 
 
+def run_all(runs, workers, first=0, total=None):
+    """Run the longest first, at most workers at a time.
+
+    When there are fewer runs than workers, as in the second pass, each run
+    takes a share of the workers for its mismatch samples.
+    """
+    total = total or len(runs)
+    jobs = max(1, workers // len(runs))
+    order = sorted(runs, key=lambda run: -COST[run.case.bench] * max(run.case.samples, 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(simulate, run, jobs) for run in order]
+        for done, future in enumerate(concurrent.futures.as_completed(futures), start=first + 1):
+            run = future.result()
+            outcome = f"failed: {run.failure}" if run.failure else "done"
+            print(f"crossings: [{done}/{total}] {run.label}: {outcome} "
+                  f"({run.wall:.0f} s wall, {run.cpu:.0f} s CPU)", flush=True)
+
+
+def refused(run):
+    """Whether a run's window was refused as still drifting or unsettled."""
+    text = " ".join([run.failure] + run.errors)
+    return run.case.bench in LONGER and any(reason in text for reason in REFUSALS)
+
+
 def main():
+    global WORKERS
     os.chdir(Path(__file__).resolve().parent.parent)
+    if len(sys.argv) > 1:
+        WORKERS = int(sys.argv[1])
     with open(CONFIG, "rb") as stream:
         corners = {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
     runs = [Run(case, corner) for case in CASES for corner in case.corners]
@@ -288,17 +321,17 @@ def main():
         return 1
     (OUT / "logs").mkdir(parents=True, exist_ok=True)
 
-    # Run the longest first, at most WORKERS at a time
-    order = sorted(runs, key=lambda run: -COST[run.case.bench] * max(run.case.samples, 1))
     start = time.monotonic()
     print(f"crossings: {len(runs)} runs, {WORKERS} at a time", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(simulate, run) for run in order]
-        for done, future in enumerate(concurrent.futures.as_completed(futures), start=1):
-            run = future.result()
-            outcome = f"failed: {run.failure}" if run.failure else "done"
-            print(f"crossings: [{done}/{len(runs)}] {run.label}: {outcome} "
-                  f"({run.wall:.0f} s wall, {run.cpu:.0f} s CPU)", flush=True)
+    run_all(runs, WORKERS)
+
+    # Measure a refused window again on the longer record, and keep both
+    again = [Run(Case(run.case.name, LONGER[run.case.bench], [run.corner], run.case.samples),
+                 run.corner) for run in runs if refused(run)]
+    if again:
+        print(f"crossings: {len(again)} refused windows run again on longer records", flush=True)
+        run_all(again, WORKERS)
+        runs += again
     wall = time.monotonic() - start
     cpu = sum(run.cpu for run in runs)
     text, counts = summary(runs, corners, cpu, wall)

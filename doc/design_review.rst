@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it at the worst corner. A second review of the
 plan added cases 13 to 16. A review of the first landing and of the changed
 plan, by reading its netlists and waveforms, added cases 17 to 27 (its own
-cases 13 to 23, in the same order). The table keeps each finding, what was done about
+cases 13 to 23, in the same order). A review of the model, held before it
+landed, added cases 28 to 34. The table keeps each finding, what was done about
 it and the bench row or run that covers it. Rows named as ``bench.figure`` are
 rows of the sign-off configuration; a finding whose part is not built yet
 names the pending entry that brings it.
@@ -34,8 +35,8 @@ names the pending entry that brings it.
      - serious
      - Coupling sized for phase: 0.3 pF with 20 kohm on MP (wRC 80) and
        0.22 pF with 6.8 kohm on MN (wRC 21), both counted in the tank loss.
-     - ``osc.freq_ghz`` (centre_frequency) at tt; model_agreement is pending
-       with the model
+     - ``osc.freq_ghz`` (centre_frequency) at tt; model_agreement at every
+       corner, with the coupling lead in the model's frequency
    * - 3
      - With iref opened while disabled, the pin charges toward 20 V and dumps
        charge into vbn at enable; tied low, the recharge takes 25 to 58 ns.
@@ -71,7 +72,8 @@ names the pending entry that brings it.
        does not allow, and left out the varactor bias noise.
      - moderate
      - Split rederived in the plan.
-     - pending with the model (phase_noise)
+     - phase_noise row at every corner, with the model's budget printed as
+       ``model.pn_share_*_pct`` (case 29)
    * - 8
      - The CPU count left out the fault reruns and the core configuration, and
        stepping vtune inside one transient would need microseconds.
@@ -88,7 +90,8 @@ names the pending entry that brings it.
      - The ideal LC formula puts the resonance 0.5% high.
      - moderate
      - Frequency placed from transistor transients, not from the formula.
-     - ``osc.freq_ghz``; model_agreement pending with the model
+     - ``osc.freq_ghz``; the model's series-R resonance, tested in
+       tests/test_model.py, and model_agreement at every corner
    * - 10
      - Pushing steps of 50 mV leave 1.08 to 1.32 V at the extreme corners.
      - moderate
@@ -99,7 +102,8 @@ names the pending entry that brings it.
        varactor bias.
      - moderate
      - The varactor refers to vtune and vvar only.
-     - pending with the model (phase_noise error budget)
+     - the model's common-mode path of the bias noise, in its phase-noise
+       budget at every corner (case 29)
    * - 12
      - The core configuration of kind analog had no placed limits.
      - moderate
@@ -226,3 +230,96 @@ names the pending entry that brings it.
      - moderate
      - Printed by the crossings run at every locked corner and recorded there.
      - pending with the crossings record
+
+Review of the model
+-------------------
+
+The model was read against the transistor results of the working-tree
+sign-off run of the redrawn bias (the run named in Design failures, before
+the frequency windows grew by 1 ns), and rerun where that run had no model
+figures.
+Three cases were worked through it: the band pair with the least overlap
+(codes 7 and 8 at freq_low), the worst phase-noise corner (fast_hot) and the
+corner with the largest model error (fast_hot). The first holds: two
+transistor transients at freq_low give 2.3272 GHz for band 7 at 0.2 V and
+2.3110 GHz for band 8 at 1.0 V, an overlap of 16.20 MHz against the model's
+15.20 MHz, so the model errs by 1.0 MHz on the safe side. The per-device
+noise densities of all three noise records add up to their totals. No
+transient noise was simulated, so the absolute phase noise is not checked
+against the transistors, and the margin split, temperature drift and
+extraction figures were not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 28
+     - The model stopped at slow_cold and freq_high, because ngspice wrote a
+       note to stderr inside the stdout line that carried an operating point,
+       so the model rows had no value there and the bank fault could not be
+       judged.
+     - serious
+     - stdout and stderr are kept in separate files, only stdout is parsed,
+       and an error in either fails the run.
+     - tests/test_model.py (a stub ngspice that splits a line, and one that
+       reports an error); model rows at every corner of run 7 of the README
+   * - 29
+     - The common-mode path of the phase noise takes its sensitivity from a
+       bias-code step, which also raises the amplitude: 215.7 MHz/V at
+       fast_hot, against 89.4 MHz/V for a common-mode current injected into
+       both tank pins. The common path, 38% of the budget there, may be up to
+       7.7 dB high.
+     - moderate
+     - Kept. The low-frequency noise of the pair and its mirror acts as a
+       fluctuation of the pair current, as a bias-code step does, and that
+       step is the sensitivity that the specification names. The estimate
+       errs on the pessimistic side, which the datasheet states.
+     - phase_noise row at every corner; the datasheet's phase-noise section
+   * - 30
+     - The coupling-lead term used Re(Y_core) where its derivation gives
+       Re(Y_core + Y_L), leaving out the 0.75 mS of the inductor. At fast_hot
+       the small-signal root was 0.79% high, the term took it to 0.43% and
+       the varactor's describing function back to 0.65%, so the term acted as
+       a fitted correction.
+     - moderate
+     - The term follows its derivation. The error then rests in the
+       small-signal root, which grows with the number of switched-off bank
+       units and with the bias code, from large-signal capacitance of the off
+       switches and the pair that the model does not average. model.freq_error_pct
+       is 0.05 to 0.79% over the corners, worst at fast_hot.
+     - a test of the term once the loss is cancelled; model_agreement at
+       every corner
+   * - 31
+     - The model's pushing, 1.5 to 8.6 MHz/V, is far below the transistors'
+       15.9 to 53.3 MHz/V, because it holds the amplitude while the
+       transistors' swing rises 1.17 to 1.42 V per volt of supply.
+     - moderate
+     - The figure is printed as ``model.pushing_fixed_amplitude_mhz_v``, and
+       the pushing row stays with the transistors.
+     - pushing stretch row (transistors)
+   * - 32
+     - The model's KVCO at the centre code is 5.5 to 10% below the
+       transistors', so the varactor-drive path of the phase noise is 0.5 to
+       0.9 dB optimistic.
+     - minor
+     - Stated in the datasheet beside the phase-noise estimate.
+     - kvco rows (transistors); ``model.kvco_centre_mhz_v`` printed beside
+   * - 33
+     - The varactor-drive and common-mode paths are added as powers, though
+       some devices reach both; full correlation or opposition moves the
+       total at fast_hot by about 0.8 dB either way.
+     - minor
+     - Stated in the datasheet.
+     - phase_noise row at every corner
+   * - 34
+     - An unused flicker function, a docstring that gave dBc/Hz for a ratio,
+       and the extraction's floating-net resistors counted with the bench.
+     - minor
+     - Function removed, docstring corrected, the core's own resistors
+       grouped by their nets.
+     - tests/test_model.py (grouping test)
