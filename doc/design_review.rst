@@ -66,7 +66,9 @@ names the pending entry that brings it.
      - moderate
      - The trip point is held near vdd/2 by the buffer sizing.
      - duty rows with 10 mismatch samples at all corners; the sf and fs
-       crossings are pending
+       crossings (45.37% least, at fs_low_hot) and the low-supply crossing
+       at slow_cold_bcs, which misses with 43.78% in one sample of ten and
+       stands in signoff/pending (Crossings record)
    * - 7
      - The phase-noise split gave the inductor 40%, which a noise factor of 3
        does not allow, and left out the varactor bias noise.
@@ -108,7 +110,8 @@ names the pending entry that brings it.
      - The core configuration of kind analog had no placed limits.
      - moderate
      - Its corners and row are locked when the core is drawn.
-     - pending with the drawn core
+     - the lock check of signoff/vco_core.toml, with core_coverage_high at
+       tt, freq_low and freq_high
    * - 13
      - vvar followed the bias code, because the copy that feeds it mirrored a
        diode whose unit count the code changes.
@@ -130,7 +133,8 @@ names the pending entry that brings it.
      - A crossing run of the macro with mismatch at sf and fs. The buffer
        block bench alone, with 10 mismatch samples at sf and fs and 0.25 V
        input, gave 49.5 to 50.6%.
-     - pending (crossings)
+     - the sf and fs crossings of the Crossings record, 45.37 to 49.98% over
+       eight corners with 10 samples each
    * - 16
      - The bank dividers drew their current through the band pins, so idd
        missed it.
@@ -157,8 +161,10 @@ names the pending entry that brings it.
      - While disabled a starved PMOS trickles a diode that holds vbn just
        below threshold, so MP and MN carry about 5 uA and the tank rests near
        0.87 V. The designs tried are in Design failures.
-     - startup row at every corner (47.1 ns worst, at freq_low, in run 4 of
-       the README); the second enable and low iref in the crossings record
+     - startup row at every corner (47.07 ns worst, at freq_low, in run 7 of
+       the README); the second enable and low iref in the Crossings record,
+       where start-up at freq_low misses with iref 10% low (57.5 ns) and in
+       2 of 10 mismatch samples, both in signoff/pending
    * - 19
      - Disabled at tt and band 8: 184 uA from vdd and both outputs mid-rail
        into the dividers.
@@ -222,14 +228,15 @@ names the pending entry that brings it.
      - moderate
      - The probed nets are labelled in the top cell of the core and read by
        their flat names.
-     - device_stress row on the extracted core at every corner (1.490 V at
-       fast_hot in run 4 of the README)
+     - device_stress row on the extracted core at every corner (1.488 V at
+       fast_hot in run 7 of the README)
    * - 27
      - Frequency settling after enable has no row, and a vvar 0.08 V off
        leaves the frequency 7 MHz off for about 240 ns.
      - moderate
      - Printed by the crossings run at every locked corner and recorded there.
-     - pending with the crossings record
+     - the Crossings record: 230 to 418 ns to within 1 MHz, worst at
+       freq_low
 
 Review of the model
 -------------------

@@ -381,7 +381,9 @@ costs 20.0 CPU-s run alone. With eight simulations at a time on this
 eight-core machine, the same transient cost 21.5 to 28.7 s (memory
 contention), so CI now runs signoff two simulations at a time, as a two-core
 CI machine would. The working-tree sign-off run of the macro with the new
-bias and the model (eight at a time) spent 6,324 CPU-s in 15 min 23 s.
+bias and the model (eight at a time) spent 6,324 CPU-s in 15 min 23 s. Run 7
+of the README, the clean-clone CI run of commit db5b421 with the model and
+its fault, spent 5,248 CPU-s, inside the 6,000 that CI is held to.
 
 KVCO window refused at slow_cold with the new bias
 --------------------------------------------------

@@ -1,0 +1,475 @@
+rhotank datasheet
+=================
+
+rhotank is a 2.45 GHz LC voltage-controlled oscillator for the frequency
+synthesizer of a low-power ISM-band radio on IHP SG13G2. It covers 2.40 to
+2.4835 GHz at every corner through a 4-bit band code and a tuning voltage, draws
+about 1.2 mA from 1.2 V, and drives a rail-to-rail differential clock into a
+TSPC divide-by-two on each side.
+
+The core is a current-reuse pair: one PMOS (MP) and one NMOS (MN), stacked on
+opposite sides of the tank and cross-coupled through MIM capacitors, carry the
+same bias current, so the pair gives the negative resistance of a double
+cross-coupled pair at half its current. The tank holds an AC-coupled PMOS
+varactor pair and a binary bank of switched MIM units. A 3-bit mirror sets the
+core current from your reference current, and an AC-coupled inverter pair on
+each side squares the tank voltage. You supply the 8 nH tank inductor.
+
+Block diagram
+-------------
+
+::
+
+                vdd                                  vtune (through your loop filter)
+                 |                                     |
+          +------+------+  ind_p  +-----------+  ind_n |   +----------------+
+          |  MP / MN    |---+-----| inductor  |----+---+---| varactor pair  |<- band0..band3
+          |  pair       |   |     | 8 nH, Q10 |    |       | 4-bit MIM bank |
+          +------+------+   |     +-----------+    |       +----------------+
+                 | vbn      |      (yours)         |        vco_core (drawn)
+          +------+------+   |  +------------+      |  +------------+
+    iref->|  vco_bias   |   +->| vco_buffer |      +->| vco_buffer |
+    bias*>|  3-bit      |      +-----+------+         +-----+------+
+    en -->|  mirror     |            |                      |
+          +------+------+          out_p                  out_n
+                 | vvar (varactor gate bias)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 20 50
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - One supply for the core, the buffers and the bias
+   * - vtune
+     - analog in
+     - 0.2 to 1.0 V
+     - Varactor sources, drains and wells. The frequency falls as vtune rises.
+   * - iref
+     - analog in
+     - 50 uA into the pin
+     - Reference current. While en is 0 it flows into a dummy diode, so the
+       pin stays near its running voltage.
+   * - band0..band3
+     - digital in
+     - CMOS
+     - Band code. The frequency rises with the code.
+   * - bias0..bias2
+     - digital in
+     - CMOS
+     - Core current code. The current rises with the code; code 4 is nominal.
+   * - en
+     - digital in
+     - CMOS
+     - 1 runs the VCO. 0 holds both outputs low and leaves about 5 uA in the
+       macro.
+   * - out_p, out_n
+     - digital out
+     - rail to rail
+     - Differential clock, one TSPC divide-by-two load each
+   * - ind_p, ind_n
+     - analog
+     - 
+     - Tank nodes on TopMetal2, where you connect the inductor
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Notes
+   * - Supply vdd
+     - 1.08 to 1.32 V
+     - 1.2 V nominal
+   * - Temperature
+     - -40 to 85 C
+     - 
+   * - Tuning voltage
+     - 0.2 to 1.0 V
+     - through a loop filter (the benches use 10 kohm with 10 pF at the pin)
+   * - Reference current
+     - 50 uA
+     - from a source with 1 Mohm and 1 pF at the pin
+   * - Tank inductor
+     - 8 nH, 12.3 ohm in series
+     - Q of 10 at 2.45 GHz, placed outside the core
+   * - Output load
+     - one TSPC divide-by-two per output
+     - on its own supply in the benches
+
+Using the VCO
+-------------
+
+Select the band first. With vtune held at its middle, step the band code
+until the frequency brackets your channel, then let the loop set vtune.
+Adjacent codes overlap by at least the band_overlap row of the results, so
+every frequency between the lowest and the highest code is reachable at some
+code with vtune inside 0.2 to 1.0 V. Note that the gain KVCO is negative:
+the frequency falls as vtune rises, so your phase detector or charge pump must
+have the matching sign.
+
+The bias code sets the core current. Code 4 is the design point of every
+figure below except start-up, which is given at code 0, the slowest. A higher
+code raises the current and the swing and shortens start-up.
+
+While en is 0 the buffers are cut and both outputs sit at vss, the bank
+dividers are switched off, and the core carries a trickle of about 5 uA that
+keeps its operating point close to the running one. After en rises, the
+differential swing settles within the startup row of the results, and the
+frequency settles to within 1 MHz of its final value later, as the crossings
+record gives, because vvar and the tune line settle slowly. Allow for both
+before you lock.
+
+Results
+-------
+
+Every row below is judged at the five corners of the sign-off (tt;
+slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs;
+freq_high: ss, 1.32 V, -40 C, bcs; freq_low: ff, 1.08 V, 85 C, wcs) unless it
+names its corners, and all but the two stretch rows are met, with the drawn core extracted from its layout (capacitance only) and
+the bias and buffers as schematics. The source column says where each figure
+comes from: the transistors of the extracted core ("extracted layout"), or
+the model, which is built from simulations of the same netlists. All figures
+come from run 7 of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 14 12 14 20
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Margin
+     - Source
+   * - centre_frequency (band 8, bias code 4, 0.6 V)
+     - 2.40 to 2.4835 GHz, at tt
+     - 2.4287 GHz
+     - tt
+     - 28.7 MHz to the lower end
+     - extracted layout
+   * - output_swing (reach between the rails, centre and lowest codes)
+     - at least 90% of vdd
+     - 100%
+     - every corner
+     - 10 points
+     - extracted layout
+   * - coverage_low (band 0 at 1.0 V)
+     - at most 2.38 GHz
+     - 2.2858 GHz
+     - freq_high
+     - 94 MHz
+     - extracted layout
+   * - coverage_high (band 15 at 0.2 V)
+     - at least 2.50 GHz
+     - 2.6534 GHz
+     - freq_low
+     - 153 MHz
+     - extracted layout
+   * - band_overlap (adjacent codes, 0.2 to 1.0 V)
+     - at least 5 MHz
+     - 15.17 MHz (codes 7 and 8)
+     - freq_low
+     - 10.2 MHz
+     - model
+   * - kvco_min and kvco_max (band 8, bias codes 0, 4 and 7, 0.2 V steps)
+     - 40 to 160 MHz/V
+     - 42.1 and 111.8 MHz/V
+     - freq_low, slow_cold
+     - 5% and 30%
+     - extracted layout
+   * - startup (band 0, bias code 0, from the disabled state)
+     - at most 50 ns
+     - 47.07 ns
+     - freq_low
+     - 6%
+     - extracted layout
+   * - supply_current (band 8, bias code 4, with iref)
+     - at most 1.25 mA, at tt
+     - 1.2188 mA
+     - tt
+     - 2.5%
+     - extracted layout
+   * - duty_min and duty_max (10 mismatch samples, centre and lowest codes)
+     - 45 to 55%
+     - 46.11 and 51.64%
+     - slow_cold
+     - 1.1 points
+     - extracted layout
+   * - phase_noise (1 MHz offset, centre codes, 0.6 V)
+     - at most -100 dBc/Hz
+     - -103.4 dBc/Hz (estimate)
+     - fast_hot
+     - 3.4 dB
+     - model
+   * - model_agreement (model against transistor frequency, centre codes)
+     - at most 1.5%
+     - 0.79%
+     - fast_hot
+     - 0.71 points
+     - model and extracted layout
+   * - pushing (stretch)
+     - at most 15 MHz/V
+     - 52.8 MHz/V
+     - freq_high
+     - missed
+     - extracted layout
+   * - phase_noise_stretch
+     - at most -108 dBc/Hz
+     - -103.4 dBc/Hz (estimate)
+     - fast_hot
+     - missed
+     - model
+   * - device_stress (own row, band 15, bias code 7)
+     - at most 1.5 V
+     - 1.488 V
+     - fast_hot
+     - 0.8%
+     - extracted layout
+   * - disabled_current (own row, en at 0, band 15, without iref)
+     - at most 10 uA, at tt
+     - 5.31 uA
+     - tt
+     - 47%
+     - extracted layout
+   * - core_coverage_high (the core's own sign-off, band 15 at 0.2 V)
+     - at least 2.50 GHz
+     - 2.6534 GHz
+     - freq_low
+     - 153 MHz
+     - extracted layout
+
+Other figures of run 7: the tuning range at band 8 (kvco bench) is 59.1 to
+65.8 MHz over 0.2 to 1.0 V, the centre of the C-V curve (vc) lies at 0.587 to 0.631 V, the
+model's temperature drift at band 8 is -45 to +53 ppm/C across the corners,
+and the drawn core reads 4.4 to 4.9% lower in frequency than its schematic.
+
+Curves
+------
+
+The curves below are drawn by doc/plots.py from the figures and records of
+run 7 and are marked as generated.
+
+.. figure:: tuning_curves.png
+
+   Tuning curves of the 16 band codes at freq_high, tt and freq_low (model).
+   The grey band is 2.40 to 2.4835 GHz.
+
+.. figure:: phase_noise.png
+
+   Phase-noise estimate against offset at the worst corner, with the share of
+   each group of devices (model estimate, not a measurement).
+
+.. figure:: startup.png
+
+   Differential tank voltage after enable at freq_low, band 0 and bias code
+   0, the slowest start-up (extracted layout). en rises at 5 ns and the row
+   allows until 55 ns.
+
+.. figure:: vco_core_layout.png
+
+   The drawn core, made by layout/plot.py from the GDS that layout/vco_core.tcl
+   builds.
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis, so the phase noise is an estimate of
+the model, never a simulated figure. The model takes the noise density of
+every device from a .noise run of the macro at its operating point (band 8,
+bias code 4, 0.6 V). Noise at the carrier enters as a current across the tank
+through an impulse sensitivity whose mean square is 1/2, with the tank charge
+swing C times the amplitude that the transistor transient reaches. Noise at
+low offsets, flicker noise included, enters as frequency noise: on the
+varactor drive through KVCO/2 per gate, and on the tank common mode through
+the frequency step that the transistors show between bias codes 4 and 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group of devices at fast_hot, 1 MHz
+     - Share of the phase-noise power
+     - At tt
+   * - Varactor and its bias (varactors, gate resistors, vvar generator, tune line)
+     - 54.6%
+     - 57.5%
+   * - Pair (MP, MN and their gate resistors)
+     - 28.6%
+     - 26.8%
+   * - Bias mirror
+     - 16.2%
+     - 14.9%
+   * - Inductor
+     - 0.5%
+     - 0.7%
+   * - Switches, their drivers and dividers
+     - 0.04%
+     - 0.05%
+   * - Buffers and dividers
+     - 0.006%
+     - 0.007%
+   * - Total (estimate)
+     - -103.4 dBc/Hz
+     - -104.9 dBc/Hz
+
+At 1 MHz the white noise at the carrier gives only about 3% of the total.
+The rest is low-frequency noise turned into frequency noise: the flicker and
+thermal noise of the vvar generator reaches both varactor gates through their
+19 um gate resistors unfiltered, and the noise of the pair and its mirror
+moves the tank common mode. For that reason the spectrum falls at 30 dB per
+decade up to about 1 MHz.
+
+The estimate has known errors, found when the model was reviewed (Design
+review, cases 29, 32 and 33). The common-mode path takes its sensitivity from
+the frequency step between bias codes 4 and 5 of the transistor transients,
+which also carries the amplitude change; a common-mode current injected at
+fast_hot gave 89.4 MHz/V against the 215.8 MHz/V used, so that path (about
+38% of the total there) may be up to 7.7 dB pessimistic. The model's KVCO at
+the centre code is 5.5 to 10% below the transistors', which makes the
+varactor path up to 0.9 dB optimistic, and adding the two paths as powers
+moves the total by up to 0.8 dB either way. No transient-noise simulation
+checks the absolute level.
+
+As an outside check, Leeson's formula without its flicker corner, fed with
+the amplitude of the transistor transient (1.151 V differential at tt), the
+tank conductance (1.20 mS, from the thermal noise of everything but the pair)
+and the noise factor that .noise gives (4.24), gives -118.4 dBc/Hz at 1 MHz
+at tt, against the model's -104.9 dBc/Hz. The gap of 13.5 dB is the
+low-frequency noise above, which Leeson's white-noise form leaves out: with
+the same inputs, the formula equals the model's white term exactly. At the
+worst corner, fast_hot, the two read -118.2 and -103.4 dBc/Hz.
+
+Frequency margin
+----------------
+
+The model splits the margin of each coverage end among process, supply,
+temperature and extraction. Each share is the shift of the model frequency
+when that condition moves from typical (tt, 1.2 V, 27 C) to the corner. The
+extraction share is the shift from the schematic core to the drawn one at the
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - End, corner
+     - Margin
+     - At typical
+     - Process
+     - Supply
+     - Temperature
+     - Extraction
+   * - low, freq_high
+     - 87.7 MHz
+     - 183.5
+     - -100.2
+     - -0.2
+     - +4.5
+     - +65.0
+   * - low, fast_hot
+     - 89.5 MHz
+     - 186.1
+     - -93.2
+     - -0.1
+     - -3.3
+     - +64.7
+   * - high, freq_low
+     - 172.8 MHz
+     - 255.3
+     - -87.2
+     - -1.5
+     - +6.2
+     - -172.4
+   * - high, slow_cold
+     - 181.0 MHz
+     - 271.0
+     - -84.4
+     - -1.1
+     - -4.5
+     - -174.0
+
+The low end is band 0 at 1.0 V against 2.38 GHz, and the high end band 15
+at 0.2 V against 2.50 GHz, from the model, in MHz. The margin is the typical
+margin plus the process, supply and temperature shares. The extraction share
+is already inside the typical margin, which is taken on the drawn core: the
+wiring of the drawn core lowers every frequency, which helps the low end and
+costs the high end. The model's coverage ends agree with the transistors to
+within 7 MHz (2.2923 against 2.2858 GHz at freq_high, 2.6728 against 2.6534
+GHz at freq_low).
+
+Area
+----
+
+The drawn core measures 98.4 by 149.7 um, and its sign-off prints
+vco_core.area_um2 = 14,730 in run 7. The blocks that are not drawn are
+estimated from their device list, not from a layout:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Block
+     - Estimated area
+     - Basis
+   * - vco_bias
+     - about 1,600 um2
+     - 44 small MOS, most at 0.27 or 2 um width, and the 1 pF vvar bypass
+       (25.8 um square MIM), which can sit over the devices
+   * - vco_buffer, both
+     - about 1,000 um2
+     - per side a 5.8 um square MIM, a 200 um rppd folded in about
+       200 um2, and six small MOS
+   * - inductor
+     - about 90,000 um2
+     - your 8 nH coil, outside the macro. A square spiral of four turns,
+       10 um wide at 2 um spacing and 300 um across, gives 8.0 nH by the
+       modified Wheeler formula; whether it reaches a Q of 10 is not checked
+
+So the macro without its inductor takes about 17,300 um2, and the coil
+about five times as much.
+
+What is not drawn
+-----------------
+
+Only the core is drawn: the pair, the coupling capacitors and gate resistors,
+the varactors with their coupling and bias resistors, the fixed capacitor, the
+bank with its switches, drivers and dividers. The bias (vco_bias) and the two
+buffers (vco_buffer) are schematics, simulated with estimated wire loads, and
+the inductor is a lumped model (8 nH with 12.3 ohm in series) because the kit
+has no inductor model and the extraction has no inductance. The extraction is
+capacitance only: the estimated resistance of the tank routes and its effect
+on Q are given in the design failures record.
+
+Known limits
+------------
+
+- The pushing stretch row is missed on the transistors (15.8 to 52.8 MHz/V
+  against 15 MHz/V). The tank swings from rail to rail, so its amplitude and
+  the varactor's large-signal capacitance follow vdd. The model's own pushing
+  figure (pushing_fixed_amplitude_mhz_v, 1.5 to 8.5 MHz/V) holds the
+  amplitude and leaves that out.
+- The phase-noise stretch row is missed (-103.4 against -108 dBc/Hz), and the
+  figure is an estimate.
+- The crossing runs (Crossings record) miss three rows outside the sign-off
+  corners: the duty cycle at ss, 1.08 V, -40 C with fast passives falls to
+  43.8% in one mismatch sample of ten, start-up at freq_low takes 57.5 ns with
+  a reference current 10% low, and 2 of 10 mismatch samples at freq_low start
+  in 50.9 and 58.0 ns. Keep the reference current at 50 uA and allow 60 ns
+  for start-up at the slowest corner.
+- The frequency settles to within 1 MHz of its final value 230 to 418 ns after
+  enable (crossings), well after the swing has settled.
+- The buffers, the bias and the inductor are not drawn, and the core's route
+  resistance is estimated, not extracted.

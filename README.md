@@ -27,54 +27,116 @@ divide-by-two.
 
 ## Results
 
-All figures below come from run 4, `.ci/run` on a clean clone of commit
-2693577, started with `env HOME= CI=true /usr/bin/time -v bash .ci/run`. It
-exited 0, with 162 tests passed, 0 violations from layout/rules.py on the
-drawn core, and `SIGNOFF OPEN` for both configurations, every failed item
-being on the pending list. It took 27 min 27 s of wall time and 6,509 s of CPU
-(6,471.7 user and 37.4 system) on 8 cores. During the run another job, the
-crossing runs of `make crossings` on a copy of the tree, kept four of the eight cores busy, so this
-CPU figure was taken on a loaded machine and is not a clean measurement; it
-is 8% over the 6,000 CPU-seconds that CI is held to, and that gap is listed in
-signoff/pending. Of the CPU time, `signoff run signoff/rhotank.toml` spent
-1,565 s of wall time on its spec checks. Run 5, the same command on a clean
-clone of commit 10b9921, which adds text, the crossing files and the layout prerequisite of make sim, exited 0
-with the same figures to the last digit, in 28 min 44 s of wall time and
-7,522 s of CPU, with the same crossing runs still busy on four cores.
+All figures below come from run 7, `.ci/run` on a clean clone of commit
+db5b421, started with `env HOME= CI=true /usr/bin/time -v bash .ci/run`.
+It exited 0 in 46 min 48 s of wall time on an eight-core machine with nothing
+else running, with 195 tests passed, 0 violations from layout/rules.py on the
+drawn core, `SIGNOFF PASS` for signoff/rhotank.toml (15 of 15 rows, both
+faults caught) and `SIGNOFF OPEN` for signoff/vco_core.toml, whose one open
+item is on the pending list.
 
 Every transistor row is simulated with the drawn core extracted from its
 layout (capacitance only, fingers merged by layout/reduce.py) and with the
-bias and the buffers as schematics with estimated wire loads. signoff prints
-these rows as "met on the schematic", because the bias and the buffers are not
-drawn. Nothing here comes from the model, which is not built yet.
+bias and the buffers as schematics with estimated wire loads, so signoff
+prints these rows as "met on the schematic". The model's rows come from
+rhotank/model.py, which simulates the same netlists at each corner; the phase
+noise is an estimate. The datasheet gives the same rows with their
+sources, the model's budgets and the curves.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
-| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.428 GHz | tt | 28 MHz to the lower end | met |
+| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.4287 GHz | tt | 28.7 MHz to the lower end | met |
 | output_swing, reach between the rails, centre and lowest codes | at least 90% of vdd | 100% | every corner | 10 points | met |
-| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.285 GHz | freq_high | 95 MHz | met |
-| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.653 GHz | freq_low | 153 MHz | met |
-| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 40.9 MHz/V | freq_low | 2% | met |
-| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 111.6 MHz/V | slow_cold | 30% | met |
-| startup (band 0, bias 0, from the disabled state) | at most 50 ns | 47.1 ns (14.9 to 25.2 ns at the other corners) | freq_low | 6% (the 45 ns aim is missed) | met |
-| supply_current (band 8, bias 4, with iref) | at most 1.25 mA, typical | 1.219 mA | tt | 2.5% | met |
-| disabled_current (own row, en at 0, band 15, without iref) | at most 10 uA, typical | 5.25 uA | tt | 47% | met |
-| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 46.70 to 50.97% | freq_low (min), slow_cold (max) | 1.7 points | met |
-| device_stress (own row, band 15, bias 7) | at most 1.5 V | 1.490 V | fast_hot | 0.7% | met |
-| pushing (stretch) | at most 15 MHz/V | 23.8 to 55.2 MHz/V | freq_high | | missed, stretch |
-| core_coverage_high (signoff/vco_core.toml, band 15, 0.2 V) | at least 2.50 GHz | 2.653 GHz | freq_low | 153 MHz | met on the extracted core, open while the bias and buffers are undrawn |
-| band_overlap, phase_noise, model_agreement | | not measured | | | model not built |
+| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.2858 GHz | freq_high | 94 MHz | met |
+| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.6534 GHz | freq_low | 153 MHz | met |
+| band_overlap (model) | at least 5 MHz | 15.17 MHz, codes 7 and 8 | freq_low | 10.2 MHz | met |
+| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 42.1 MHz/V | freq_low | 5% | met |
+| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 111.8 MHz/V | slow_cold | 30% | met |
+| startup (band 0, bias 0, from the disabled state) | at most 50 ns | 47.07 ns (14.9 to 25.2 ns at the other corners) | freq_low | 6% (the 45 ns aim is missed) | met |
+| supply_current (band 8, bias 4, with iref) | at most 1.25 mA, typical | 1.2188 mA | tt | 2.5% | met |
+| disabled_current (own row, en at 0, band 15, without iref) | at most 10 uA, typical | 5.31 uA | tt | 47% | met |
+| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 46.11 to 51.64% | slow_cold | 1.1 points | met |
+| phase_noise (model estimate) | at most -100 dBc/Hz | -103.4 dBc/Hz | fast_hot | 3.4 dB | met |
+| model_agreement (model against transistors, centre codes) | at most 1.5% | 0.79% | fast_hot | 0.71 points | met |
+| device_stress (own row, band 15, bias 7) | at most 1.5 V | 1.488 V | fast_hot | 0.8% | met |
+| pushing (stretch) | at most 15 MHz/V | 15.8 to 52.8 MHz/V | freq_high | | missed, stretch |
+| phase_noise_stretch (model estimate) | at most -108 dBc/Hz | -103.4 dBc/Hz | fast_hot | | missed, stretch |
+| core_coverage_high (signoff/vco_core.toml, band 15, 0.2 V) | at least 2.50 GHz | 2.6534 GHz | freq_low | 153 MHz | met on the extracted core, open while the bias and buffers are undrawn |
 
-Other figures of run 4: the C-V centre vc lies at 0.587 to 0.630 V (kvco
-bench), the tuning range at band 8 is 59.0 to 65.7 MHz over 0.2 to 1.0 V, and
-the drawn core passes the kit's KLayout DRC with zero errors and matches its
+Other figures of run 7: the C-V centre vc lies at 0.587 to 0.631 V (kvco
+bench), the tuning range at band 8 is 59.1 to 65.8 MHz over 0.2 to 1.0 V, the
+model's frequency is 0.05 to 0.79% above or below the transistors', and the
+drawn core passes the kit's KLayout DRC with zero errors and matches its
 schematic in LVS. The planted faults were caught: bias_base_array on
-supply_current, and bank_unit_via (a via left out under one bank unit) by LVS.
+supply_current, bank_bit2_five_units (bit 2 of the bank drawn with five units)
+on band_overlap, and bank_unit_via (a via left out under one bank unit) by
+LVS.
 
-The lowest KVCO step, 0.8 to 1.0 V at freq_low, has 2% of margin. On the
-drawn core the gate wiring of the varactors lowers the tuning range about 10%
-against the schematic, and the vvar level was moved 25 mV down to balance the
-two end steps (Design failures).
+The crossing runs (Crossings record), outside CI, miss three rows beyond
+the sign-off corners: the duty cycle at ss, 1.08 V, -40 C with fast passives
+(43.78% in one of ten mismatch samples), start-up at freq_low with the
+reference current 10% low (57.5 ns), and start-up at freq_low in 2 of 10
+mismatch samples (50.88 and 57.96 ns). They stand in signoff/pending.
+
+### CPU time of CI
+
+Run 7 spent 5,248 CPU-s (5,196.3 user and 51.4 system), 12.5% inside the
+6,000 CPU-seconds that CI is held to. CI runs signoff two simulations at a
+time, as a two-core CI machine would; on this eight-core machine that took
+47 minutes, and on two cores it would take about 44 (CPU time over two).
+The model bench alone, `signoff sim signoff/rhotank.toml model -j 2` on the
+same circuits, spent 361 CPU-s over its five corners; the fault
+bank_bit2_five_units runs it once more, so the model's share of run 7 is
+about 720 CPU-s, 14%. Design failures records how the budget was reached:
+the bias was redrawn with 44 devices instead of 97, because every device
+costs the same in each transient step.
+
+Run 6, the same command on a clean clone of commit 691e78d (the design of run
+4, before the redrawn bias and without the model), spent 7,654 CPU-s in 17 min
+48 s with signoff eight simulations at a time, while short model experiments
+ran on other cores for about five of those minutes.
+
+### Runs named in the documents
+
+| Run | What was run | CPU-s of .ci/run |
+|---|---|---|
+| 1, 2 | the working tree and a clean-clone CI run of the design before its MN coupling was trimmed; their stress and start-up figures are kept in Design failures | |
+| 3 | `.ci/run` on a clean clone of commit 90afbd9, schematic only | 14,965 |
+| 4 | `.ci/run` on a clean clone of commit 2693577, the drawn core, with four other cores busy | 6,509 |
+| 5 | `.ci/run` on a clean clone of commit 10b9921, same figures as run 4, with four other cores busy | 7,522 |
+| 6 | `.ci/run` on a clean clone of commit 691e78d, the design of run 4 | 7,654 |
+| 7 | `.ci/run` on a clean clone of commit db5b421, the redrawn bias and the model | 5,248 |
+
+## Model
+
+rhotank/model.py is the model bench of signoff/rhotank.toml. At each corner it
+simulates the macro through the corner's header and netlist, with the drawn
+core extracted, and computes its figures from those simulations alone:
+
+- An operating point and an AC run of the tank pins at each of the 16 band
+  codes and five tune voltages give the admittance of everything but the
+  inductor. The frequency is the root of the summed susceptance with the
+  inductor's series resistance. Two large-signal corrections are added: the
+  varactor capacitance averaged over the gate swing (its describing function,
+  from a C-V sweep of the varactor and the amplitude of the transistor
+  transient), and the coupling lead, whose quadrature current shrinks with
+  the pair's net conductance once the amplitude has settled.
+- From those curves come the least overlap of adjacent codes, KVCO at the
+  centre code, pushing at fixed amplitude, the drift over temperature, the
+  shift from the schematic core to the drawn one, and the split of each
+  coverage end's margin among process, supply, temperature and extraction.
+- One transistor transient at band 8, bias code 4 and 0.6 V gives the
+  frequency that freq_error_pct compares, and one at bias code 5 the
+  frequency step per bias code.
+- The phase noise at 1 MHz is an estimate: white noise at the carrier, from
+  .noise per device, enters through the tank's impulse sensitivity, and
+  low-frequency noise on the varactor drive and the tank common mode enters
+  as frequency noise through KVCO/2 and the bias-code step. The spectrum from
+  10 kHz to 10 MHz, with the share of each group of devices, is written to
+  model_phase_noise.txt in the run folder, and a Leeson figure from the
+  amplitude, the tank conductance and the noise factor is printed beside it.
+
+tests/test_model.py holds the model's own tests on cases of known answer.
 
 ## Ports
 
@@ -109,8 +171,8 @@ layout/vco_core.tcl from the kit's Magic device procedures. It measures
 common-centroid 4 by 4 array on each side with a ring of dummies, bit 0 and
 the dummy on a diagonal at the centre. The varactors, the coupling capacitors
 and the ind_p and ind_n spines on TopMetal2 are mirrored about the vertical
-axis. The bias and the buffers are not drawn; their area is not estimated
-here.
+axis. The bias and the buffers are not drawn; the datasheet estimates their
+area.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
@@ -131,15 +193,16 @@ Two commands do all set-up on a fresh machine:
 
 ```
 make sim     # installs the Python packages, netlists the leaves, draws and extracts the core, runs the VCO at typical
-make test    # installs the Python packages and runs the measurement, layout-rule and reduction tests
+make test    # installs the Python packages and runs the measurement, model, layout-rule and reduction tests
 ```
 
 `make sim` prints the centre frequency and output swing (osc bench) and the
 supply and disabled currents (current bench). `make check` runs the sign-off
 of the macro, `make layout` draws the core (build/gds/vco_core.gds) and makes
 its reduced extracted netlist, `make plot` redraws doc/vco_core_layout.png,
-and `make crossings` runs the crossing cases of doc/crossings.rst, which CI
-does not run. `.ci/run` does what CI does: it builds everything, runs the
+`make plots RUN="run N"` redraws the datasheet curves from the last sign-off
+run (it installs matplotlib), and `make crossings WORKERS=6` runs the crossing
+cases of the Crossings record, which CI does not run. `.ci/run` does what CI does: it builds everything, runs the
 tests, measures the two layout rules of layout/rules.py on the core, and runs
 `signoff run` on signoff/rhotank.toml and signoff/vco_core.toml. Open items are
 listed in `signoff/pending`.
@@ -153,7 +216,7 @@ listed in `signoff/pending`.
 | layout/ | the Magic script of the core, its resistor-marker fix, the netlist reduction, the layout-rule script and the layout picture script |
 | bench/ | testbenches of the macro and of the core; bench/blocks holds block benches, bench/loads the TSPC divider |
 | crossings/ | the crossing configuration, decks and runner, outside CI |
-| rhotank/ | measurement code used by the benches |
+| rhotank/ | measurement code used by the benches, and the model |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | measurement, layout-rule and reduction tests, and planted faults |
-| doc/ | design review table, design failures, crossings record and the layout picture |
+| tests/ | measurement, model, layout-rule and reduction tests, and planted faults |
+| doc/ | datasheet with its curves and their script, design review table, design failures, crossings record and the layout picture |
