@@ -85,7 +85,8 @@ Run 7 spent 5,248 CPU-s (5,196.3 user and 51.4 system), 12.5% inside the
 time, as a two-core CI machine would; on this eight-core machine that took
 47 minutes, and on two cores it would take about 44 (CPU time over two).
 The model bench alone, `signoff sim signoff/rhotank.toml model -j 2` on the
-same circuits, spent 361 CPU-s over its five corners; the fault
+same circuits, spent 361 CPU-s over its five corners while one crossing
+simulation ran on another core; the fault
 bank_bit2_five_units runs it once more, so the model's share of run 7 is
 about 720 CPU-s, 14%. Design failures records how the budget was reached:
 the bias was redrawn with 44 devices instead of 97, because every device
@@ -106,6 +107,7 @@ ran on other cores for about five of those minutes.
 | 5 | `.ci/run` on a clean clone of commit 10b9921, same figures as run 4, with four other cores busy | 7,522 |
 | 6 | `.ci/run` on a clean clone of commit 691e78d, the design of run 4 | 7,654 |
 | 7 | `.ci/run` on a clean clone of commit db5b421, the redrawn bias and the model | 5,248 |
+| 8 | `.ci/run` on a clean clone of commit bfc2854, which adds run 7's records and the datasheet; every figure as in run 7, 44 min 45 s | 5,057 |
 
 ## Model
 
