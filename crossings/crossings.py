@@ -130,12 +130,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.bench == "startup_again" and (arguments.disable is None or arguments.reenable is None):
         parser.error("startup_again needs --disable and --reenable")
-    try:
-        BENCHES[arguments.bench](arguments)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.exit_status(BENCHES[arguments.bench], arguments)
 
 
 if __name__ == "__main__":

@@ -281,21 +281,20 @@ def summary(runs, corners, cpu, wall):
     return "\n".join(lines), counts
 
 
-def run_all(runs, workers, first=0, total=None):
+def run_all(runs, workers):
     """Run the longest first, at most workers at a time.
 
     When there are fewer runs than workers, as in the second pass, each run
     takes a share of the workers for its mismatch samples.
     """
-    total = total or len(runs)
     jobs = max(1, workers // len(runs))
     order = sorted(runs, key=lambda run: -COST[run.case.bench] * max(run.case.samples, 1))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(simulate, run, jobs) for run in order]
-        for done, future in enumerate(concurrent.futures.as_completed(futures), start=first + 1):
+        for done, future in enumerate(concurrent.futures.as_completed(futures), start=1):
             run = future.result()
             outcome = f"failed: {run.failure}" if run.failure else "done"
-            print(f"crossings: [{done}/{total}] {run.label}: {outcome} "
+            print(f"crossings: [{done}/{len(runs)}] {run.label}: {outcome} "
                   f"({run.wall:.0f} s wall, {run.cpu:.0f} s CPU)", flush=True)
 
 

@@ -253,12 +253,7 @@ def main(argv=None):
     parser.add_argument("--enable", type=float, default=5e-9,
                         help="enable edge in seconds (startup)")
     arguments = parser.parse_args(argv)
-    try:
-        BENCHES[arguments.bench](arguments)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.exit_status(BENCHES[arguments.bench], arguments)
 
 
 if __name__ == "__main__":

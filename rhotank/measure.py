@@ -36,6 +36,19 @@ class Drift(NamedTuple):
     period: float
 
 
+def exit_status(action, *arguments):
+    """Call action and give the exit status of a bench script.
+
+    A MeasureError is printed as "error: ..." on stderr and gives 1.
+    """
+    try:
+        action(*arguments)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def read_wrdata(path, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 

@@ -187,12 +187,6 @@ def dbc(ratio):
 
 # Records
 
-def read_table(path, scale):
-    """Read a wrdata file whose first vector is scale, as measure.read_wrdata."""
-    data = measure.read_wrdata(path, scale=scale)
-    return data
-
-
 def read_raw(path):
     """Read the plots of an ngspice ASCII raw file as (name, {vector: array})."""
     path = Path(path)
@@ -336,7 +330,7 @@ def noise_group(device, core):
         return "varactor" if leaf.startswith(VVAR_GENERATOR) else "bias"
     if path.startswith(("xdut.xbuffer", "xdiv")):
         return "buffers"
-    if parts[-1] in ("rtune",) or path == "" and parts[-1] == "rtune":
+    if parts[-1] == "rtune":
         return "varactor"
     return "bench"
 
@@ -431,13 +425,12 @@ def run_deck(corner, name, text):
     return text
 
 
-def deck(title, header, netlist, root, parameters, body):
-    return "\n".join([
-        title, header, netlist, f".param {parameters}",
-        fixture(root, netlist),
-        "* Differential test current across the tank pins",
-        "Iac ind_n ind_p dc 0 ac 1",
-        body, ".end", ""])
+def deck(title, header, netlist, root, parameters, body, test_current=True):
+    """A deck of the macro in its bench fixture, with the AC test current."""
+    probe = ["* Differential test current across the tank pins",
+             "Iac ind_n ind_p dc 0 ac 1"] if test_current else []
+    return "\n".join([title, header, netlist, f".param {parameters}",
+                      fixture(root, netlist)] + probe + [body, ".end", ""])
 
 
 def tank_points(corner, name, header, netlist, points, names):
@@ -477,7 +470,7 @@ def tank_points(corner, name, header, netlist, points, names):
     for index, point in enumerate(points):
         if index not in operating:
             raise MeasureError(f"{name}: no operating point for point {index}")
-        data = read_table(corner.folder / f"{name}_{index}.txt", "frequency")
+        data = measure.read_wrdata(corner.folder / f"{name}_{index}.txt", scale="frequency")
         results.append({
             "point": point,
             "frequency": data["frequency"],
@@ -540,10 +533,9 @@ def transients(corner):
             ".endc"]
     parameters = (f"band={CENTRE_BAND} bias={CENTRE_BIAS} vtune_v={CENTRE_TUNE} "
                   "en_start=1 t_en=1n kick=4m")
-    text = "\n".join(["rhotank model transients", corner.header, corner.netlist,
-                      f".param {parameters}", fixture(corner.root, corner.netlist),
-                      "\n".join(body), ".end", ""])
-    run_deck(corner, "model_transients", text)
+    run_deck(corner, "model_transients",
+             deck("rhotank model transients", corner.header, corner.netlist, corner.root,
+                  parameters, "\n".join(body), test_current=False))
     results = {}
     for code in (CENTRE_BIAS, NEXT_BIAS):
         data = measure.read_wrdata(corner.folder / f"model_bias{code}.txt")
@@ -740,9 +732,9 @@ def phase_noise(corner, device, swing, curves, frequency, names):
 
     # Phase noise of each device, grouped
     spectrum = {group: np.zeros_like(offsets) for group in NOISE_GROUPS}
-    devices_seen = set(tank_current) | set(control) | set(common)
-    for name in devices_seen:
-        group = noise_group(name, groups)
+    group_of = {name: noise_group(name, groups)
+                for name in set(tank_current) | set(control) | set(common)}
+    for name, group in group_of.items():
         density = white_phase_noise(tank_current.get(name, 0.0), charge, offsets)
         density = density + frequency_noise_phase_noise(
             drive_sensitivity ** 2 * control.get(name, 0.0)
@@ -758,8 +750,7 @@ def phase_noise(corner, device, swing, curves, frequency, names):
     write_spectrum(corner.folder / "model_phase_noise.txt", offsets, total, spectrum)
 
     # Leeson from the amplitude, the tank conductance and the noise factor
-    passive = sum(value for name, value in tank_current.items()
-                  if noise_group(name, groups) != "pair")
+    passive = sum(value for name, value in tank_current.items() if group_of[name] != "pair")
     conductance = passive / (4 * BOLTZMANN * kelvin)
     factor = sum(tank_current.values()) / passive
     power = centre["amplitude"] ** 2 / 2 * conductance
@@ -813,12 +804,7 @@ def _joined_lines(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rhotank.model")
     parser.parse_args(argv)
-    try:
-        run(Corner())
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.exit_status(lambda: run(Corner()))
 
 
 if __name__ == "__main__":

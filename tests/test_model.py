@@ -2,15 +2,13 @@
 
 import math
 import os
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rhotank import model
+from rhotank import measure, model
 from rhotank.measure import MeasureError
 
-CASES = Path(__file__).parent / "cases" / "model"
 FREQUENCIES = np.linspace(1.6e9, 3.6e9, 41)
 L = 8e-9
 C = 0.5e-12
@@ -171,36 +169,76 @@ def test_frequency_noise_of_one_hertz_squared_per_hertz():
 
 # Records
 
-def test_noise_record_gives_device_totals_in_volts_squared():
-    plot, columns = model.read_raw(CASES / "noise_carrier.raw")[0]
+# A noise plot of two points as ngspice writes it with filetype=ascii, a
+# resistor and a transistor at 3 and 4 nV/rtHz
+NOISE_RECORD = """\
+Title: rhotank model noise
+Date: Fri Dec 25 11:01:49  2026
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tinoise_spectrum\tcurrent-density
+\t2\tonoise_spectrum\tvoltage-density
+\t3\tonoise_r.r1\tvoltage-density
+\t4\tonoise_n.x1.nmos\tvoltage-density
+Values:
+ 0\t2.400000000000000e+09
+\t4.000000000000000e-12
+\t5.000000000000000e-09
+\t3.000000000000000e-09
+\t4.000000000000000e-09
+
+ 1\t2.500000000000000e+09
+\t4.000000000000000e-12
+\t5.000000000000000e-09
+\t3.000000000000000e-09
+\t4.000000000000000e-09
+
+"""
+
+
+def noise_record(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def test_noise_record_gives_device_totals_in_volts_squared(tmp_path):
+    plot, columns = model.read_raw(noise_record(tmp_path, "noise.raw", NOISE_RECORD))[0]
     noise = model.device_noise(columns)
     assert set(noise) == {"r.r1", "n.x1.nmos"}
     assert noise["r.r1"][0] == pytest.approx(9e-18)
     assert noise["n.x1.nmos"][1] == pytest.approx(16e-18)
 
 
-@pytest.mark.parametrize("name, message", [
-    ("noise_cut_short.raw", "cut short"),
-    ("noise_garbled.raw", "not a number"),
-    ("no_such_record.raw", "file not found"),
-])
-def test_missing_or_garbled_noise_record_fails(name, message):
+@pytest.mark.parametrize("text, message", [
+    ("\n".join(NOISE_RECORD.splitlines()[:17]) + "\n", "cut short"),
+    (NOISE_RECORD.replace("\t4.000000000000000e-09\n", "\t4.0000x0e-09\n"), "not a number"),
+    (None, "file not found"),
+], ids=["cut_short", "garbled", "missing"])
+def test_missing_or_garbled_noise_record_fails(tmp_path, text, message):
+    path = tmp_path / "noise.raw"
+    if text is not None:
+        path.write_text(text)
     with pytest.raises(MeasureError, match=message):
-        model.read_raw(CASES / name)
+        model.read_raw(path)
 
 
 def test_admittance_record_needs_its_frequency_scale(tmp_path):
     record = tmp_path / "tank.txt"
     record.write_text("time y_re y_im\n1e9 1 2\n2e9 1 2\n3e9 1 2\n")
     with pytest.raises(MeasureError, match="not 'frequency'"):
-        model.read_table(record, "frequency")
+        measure.read_wrdata(record, scale="frequency")
 
 
 def test_garbled_admittance_record_fails(tmp_path):
     record = tmp_path / "tank.txt"
     record.write_text("frequency y_re y_im\n1e9 1 2\n2e9 1 2x\n3e9 1 2\n")
     with pytest.raises(MeasureError, match="is not a number"):
-        model.read_table(record, "frequency")
+        measure.read_wrdata(record, scale="frequency")
 
 
 # Netlist
