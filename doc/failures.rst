@@ -407,3 +407,17 @@ operating point for point 74": ngspice wrote a gmin-stepping note to stderr
 in the middle of the line that carried the operating point on stdout. The
 model now keeps stdout and stderr in separate files, parses only stdout,
 and still fails on an error in either.
+
+Start-up and duty cycle missed at crossings
+-------------------------------------------
+
+The crossing run of the redrawn bias (Crossings record) missed three rows
+beyond the sign-off corners: the duty cycle fell to 43.78% in one mismatch
+sample of ten at ss, 1.08 V, -40 C with fast passives, start-up at freq_low
+took 57.5 ns with the reference current 10% low, and 2 of 10 mismatch samples
+at freq_low started in 50.88 and 57.96 ns. The cause of the first is the
+buffer's trip point against the mean of its self-biased input at the weakest
+tank swing; the start-up misses follow the pair's gm at the operating point
+at band 0 and bias code 0, which falls with the reference and with mismatch.
+The old bias gives the same low-reference start-up (57.99 ns), so the redraw
+did not cause it. No fix is made yet; all three stand in signoff/pending.
