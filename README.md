@@ -108,6 +108,7 @@ ran on other cores for about five of those minutes.
 | 6 | `.ci/run` on a clean clone of commit 691e78d, the design of run 4 | 7,654 |
 | 7 | `.ci/run` on a clean clone of commit db5b421, the redrawn bias and the model | 5,248 |
 | 8 | `.ci/run` on a clean clone of commit bfc2854, which adds run 7's records and the datasheet; every figure as in run 7, 44 min 45 s | 5,057 |
+| 9 | `.ci/run` on a clean clone of commit 45d028c, after a clean-up of the scripts; every figure as in run 7, 46 min 59 s | 5,285 |
 
 ## Model
 
