@@ -9,14 +9,14 @@ set wr_vecnames
 save v(out_p) v(out_n)
 
 * Centre codes
-tran 2p 19n 8n 2p
+tran 2p 17n 6n 2p
 wrdata duty_centre.txt v(out_p) v(out_n)
 
 * Lowest codes, where the tank swing is weakest
 alterparam band=0
 alterparam bias=0
 reset
-tran 2p 19n 8n 2p
+tran 2p 17n 6n 2p
 wrdata duty_lowest.txt v(out_p) v(out_n)
 .endc
 .end

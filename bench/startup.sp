@@ -9,7 +9,9 @@ set wr_vecnames
 save v(ind_p) v(ind_n) v(iref)
 
 * Enable at 5 ns is the only stimulus
-tran 2p 66n 0 2p
+* Steps of 4 ps read the same start-up time as 2 ps within 0.01 ns at
+* freq_low, for half the CPU time.
+tran 2p 66n 0 4p
 meas tran iref_pin_v_en0 avg v(iref) from=3n to=4.9n
 wrdata startup.txt v(ind_p) v(ind_n)
 .endc

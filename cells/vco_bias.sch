@@ -205,7 +205,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -850 0 1 {name=l41 sig_type=std_logic lab=g4}
-C {devices/lab_pin.sym} 520 -790 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -790 0 1 {name=l42 sig_type=std_logic lab=gsrc}
 C {devices/lab_pin.sym} 480 -820 0 0 {name=l43 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 520 -820 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1000 0 0 {name=MG2
@@ -229,7 +229,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -850 0 1 {name=l49 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 920 -790 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -790 0 1 {name=l50 sig_type=std_logic lab=gsrc}
 C {devices/lab_pin.sym} 880 -820 0 0 {name=l51 sig_type=std_logic lab=b1n}
 C {devices/lab_pin.sym} 920 -820 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -1000 0 0 {name=MG1
@@ -253,7 +253,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -850 0 1 {name=l57 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1320 -790 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 -790 0 1 {name=l58 sig_type=std_logic lab=gsrc}
 C {devices/lab_pin.sym} 1280 -820 0 0 {name=l59 sig_type=std_logic lab=b0n}
 C {devices/lab_pin.sym} 1320 -820 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1000 0 0 {name=MTN
@@ -385,7 +385,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -350 0 1 {name=l101 sig_type=std_logic lab=c4}
-C {devices/lab_pin.sym} 920 -290 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -290 0 1 {name=l102 sig_type=std_logic lab=gsrc}
 C {devices/lab_pin.sym} 880 -320 0 0 {name=l103 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 920 -320 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=MC2[1:0]
@@ -409,7 +409,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=l109 sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} 1320 -290 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 -290 0 1 {name=l110 sig_type=std_logic lab=gsrc}
 C {devices/lab_pin.sym} 1280 -320 0 0 {name=l111 sig_type=std_logic lab=b1n}
 C {devices/lab_pin.sym} 1320 -320 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=MC1[3:0]
@@ -433,7 +433,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 -350 0 1 {name=l117 sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 1720 -290 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 -290 0 1 {name=l118 sig_type=std_logic lab=gsrc}
 C {devices/lab_pin.sym} 1680 -320 0 0 {name=l119 sig_type=std_logic lab=b0n}
 C {devices/lab_pin.sym} 1720 -320 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPM
@@ -541,3 +541,37 @@ C {devices/lab_pin.sym} 2280 -540 0 0 {name=l_MTS_g lab=en}
 C {devices/lab_pin.sym} 2320 -510 0 1 {name=l_MTS_b lab=vbn}
 C {devices/lab_pin.sym} 2320 -540 0 1 {name=l_MTS_w lab=vdd}
 T {long starved source, about 60 nA while disabled and off while enabled} 2360 -550 0 0 0.2 0.2 {}
+T {Start-up boost} 1700 -1560 0 0 0.35 0.35 {}
+T {For about 20 ns after enable the switched groups are cut off, so the
+core starts on the 8-unit base (code 7 current) whatever the code} 1740 -1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 -1400 0 0 {name=RB w=0.5e-6 l=114e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2300 -1430 0 0 {name=l_RB_t lab=dlyn}
+C {devices/lab_pin.sym} 2300 -1370 0 0 {name=l_RB_b lab=enb}
+T {60 kohm; rppd, not rhigh, for a 10% spread.
+While disabled it recharges dlyn from enb,
+to 98% after 100 ns off} 2340 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -1250 0 0 {name=CB model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -1280 0 0 {name=l_CB_t lab=dlyn}
+C {devices/lab_pin.sym} 2300 -1220 0 0 {name=l_CB_b lab=vss}
+T {0.5 pF; with RB, 0.69 RC is 21 ns. A longer
+boost holds the swing 7 to 10% above its final
+level once growth is done, which the 10%
+settling band of the start-up time then counts} 2340 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -1450 0 0 {name=MBI_P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -1480 0 1 {name=l_MBI_P_t lab=vdd}
+C {devices/lab_pin.sym} 2880 -1450 0 0 {name=l_MBI_P_g lab=dlyn}
+C {devices/lab_pin.sym} 2920 -1420 0 1 {name=l_MBI_P_b lab=boostn}
+C {devices/lab_pin.sym} 2920 -1450 0 1 {name=l_MBI_P_w lab=vdd}
+T {trips near vdd/2 as dlyn falls} 2960 -1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -1300 0 0 {name=MBI_N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -1330 0 1 {name=l_MBI_N_t lab=boostn}
+C {devices/lab_pin.sym} 2880 -1300 0 0 {name=l_MBI_N_g lab=dlyn}
+C {devices/lab_pin.sym} 2920 -1270 0 1 {name=l_MBI_N_b lab=vss}
+C {devices/lab_pin.sym} 2920 -1300 0 1 {name=l_MBI_N_w lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -1400 0 0 {name=MBR l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -1430 0 1 {name=l_MBR_t lab=gsrc}
+C {devices/lab_pin.sym} 3380 -1400 0 0 {name=l_MBR_g lab=boostn}
+C {devices/lab_pin.sym} 3420 -1370 0 1 {name=l_MBR_b lab=vss}
+C {devices/lab_pin.sym} 3420 -1400 0 1 {name=l_MBR_w lab=vss}
+T {common source switch of the switched groups of
+the reference and of its copy; 32u adds under 0.3 mV at code 0} 3460 -1410 0 0 0.2 0.2 {}

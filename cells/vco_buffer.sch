@@ -8,18 +8,19 @@ T {VCO output buffer} -120 -300 0 0 0.4 0.4 {}
 T {Coupling cap, about 51 fF. The gate keeps 75 to
 85 percent of the tank swing, and the tank sees
 9 to 14 fF through it.} -260 110 0 0 0.2 0.2 {}
-T {Self-bias, about 100 kohm. Through the inverter
-gain it loads the tank by way of C1; at 20 kohm
-it cost about 3 ns of start-up at freq_low. The
-longer strip adds substrate capacitance, and the
-swing at slow_cold still passes the rails.} 20 160 0 0 0.2 0.2 {}
+T {Self-bias, about 50 kohm. It settles the input
+within the duty window: at 100 kohm the duty still
+drifted 0.5 points across it at slow_cold. Through
+the inverter gain it loads the tank by way of C1;
+at 20 kohm it cost about 3 ns of start-up at freq_low.} 20 160 0 0 0.2 0.2 {}
 T {P/N 3.0 puts the first trip point
 within 5 mV of vdd/2 at the five corners.} 400 -140 0 0 0.2 0.2 {}
 T {L = 0.18 um gives more current per gate
 area than 0.13 um near threshold at
 slow_cold. A wider pair pushes the tank
 load past 15 fF.} 400 60 0 0 0.2 0.2 {}
-T {P/N 2.5 centres the duty at tt.} 820 -140 0 0 0.2 0.2 {}
+T {P/N 2.8 centres the duty over the corners
+with the divider load.} 820 -140 0 0 0.2 0.2 {}
 T {Of the NMOS widths simulated from 0.5
 to 1 um, 0.75 um gives the most swing
 at slow_cold.} 820 60 0 0 0.2 0.2 {}
@@ -38,7 +39,7 @@ C {devices/lab_pin.sym} -100 -30 0 0 {name=p5 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} -100 30 0 0 {name=p6 sig_type=std_logic lab=gate}
 C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=R1
 w=0.5e-6
-l=200e-6
+l=100e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -70,7 +71,7 @@ C {devices/lab_pin.sym} 320 100 0 0 {name=p15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 130 0 0 {name=p16 sig_type=std_logic lab=foot}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=M4
 l=0.18u
-w=1.9u
+w=2.1u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -17,7 +17,6 @@ OFF_WINDOW = 10e-9
 FINAL_CYCLES = 20
 FREQUENCY_BAND = 1e6
 STILL_WINDOW = 50e-9
-IREF_UA = (45, 40)
 
 
 def tank(name):
@@ -57,21 +56,6 @@ def startup_again(arguments):
     emit("off_pp_mv", float(np.ptp(differential[off])) * 1e3)
 
     emit("startup_ns", startup_time(time, differential, arguments.reenable) * 1e9)
-
-
-def startup_iref(arguments):
-    # Measure every record, so that one refused window does not hide the other
-    failures = []
-    for current in IREF_UA:
-        try:
-            time, differential = tank(f"startup_iref{current}.txt")
-            emit(f"startup_iref{current}_ns",
-                 startup_time(time, differential, arguments.enable) * 1e9)
-        except MeasureError as error:
-            print(f"error: iref {current} uA: {error}", file=sys.stderr)
-            failures.append(current)
-    if failures:
-        raise MeasureError(f"no start-up figure at iref {', '.join(map(str, failures))} uA")
 
 
 def settling(arguments):
@@ -118,7 +102,7 @@ def settling(arguments):
     emit("freq_settle_ns", (settled - arguments.enable) * 1e9)
 
 
-BENCHES = {"startup_again": startup_again, "startup_iref": startup_iref, "settling": settling}
+BENCHES = {"startup_again": startup_again, "settling": settling}
 
 
 def main(argv=None):

@@ -83,8 +83,8 @@ CASES = [
 ]
 
 # Rough CPU seconds of one run, to start the longest first
-COST = {"osc": 50, "coverage": 50, "startup": 85, "duty": 50, "startup_again": 350,
-        "startup_iref": 320, "settling": 780, "osc_long": 150, "startup_long": 160}
+COST = {"osc": 50, "coverage": 50, "startup": 35, "duty": 45, "startup_again": 180,
+        "startup_iref": 70, "settling": 400, "osc_long": 150, "startup_long": 80}
 
 
 @dataclass

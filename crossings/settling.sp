@@ -11,7 +11,7 @@ save v(ind_p) v(ind_n)
 * Enable at 5 ns and record 600 ns after it
 * The frequency approaches its final value with the 100 ns time constant of
 * the tune line, and 400 ns still left 0.6 MHz to go at tt.
-tran 2p 605n 0 2p
+tran 2p 605n 0 4p
 wrdata settling.txt v(ind_p) v(ind_n)
 .endc
 .end

@@ -14,7 +14,7 @@ save v(ind_p) v(ind_n)
 alterparam t_disable=85n
 alterparam t_reenable=185n
 reset
-tran 2p 285n 0 2p
+tran 2p 285n 0 4p
 wrdata startup_again.txt v(ind_p) v(ind_n)
 .endc
 .end

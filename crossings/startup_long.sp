@@ -10,7 +10,7 @@ save v(ind_p) v(ind_n)
 
 * Record 120 ns past the edge, longer than the startup bench, so that a
 * start-up that the startup bench refuses as unsettled is still measured
-tran 2p 125n 0 2p
+tran 2p 125n 0 4p
 wrdata startup.txt v(ind_p) v(ind_n)
 .endc
 .end

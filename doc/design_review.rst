@@ -330,3 +330,53 @@ extraction figures were not checked.
      - Function removed, docstring corrected, the core's own resistors
        grouped by their nets.
      - tests/test_model.py (grouping test)
+
+Review of the start-up boost
+----------------------------
+
+The start-up boost of vco_bias (Design failures) changes the architecture,
+so it was reviewed before it landed, from the specification and a
+description of the change alone. The reviewed design was the first in
+Design failures (code 7 level, boost ending about 30 ns after enable at tt,
+with a preset PMOS on the timer). The review ran 17 transients: eight of the
+macro from enable with 125 ns records, at freq_low, slow_cold and
+fast_hot_low_bcs with iref at 50 or 40 uA, two of them with a mismatch draw,
+and nine of vco_bias alone for the timer. It worked these cases without a fault: the
+timer's spread over the locked corners and three crossings (boost ending 23.6
+to 42.2 ns after enable), growth that outlasts the boost, a second enable after
+100 ns off, vvar and vbn during and after the boost, device stress, the
+crowbar current of the timer inverter (at most 42 uA while dlyn crosses its
+trip point), the disabled current and the on-resistance of the series
+switch (under 0.5% of the group current). An enable glitch of 3 ns gives a
+shorter boost or none, which only slows that start-up to its unboosted time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 35
+     - After growth the swing stays at the code 7 level until the boost ends:
+       7.75% above its final value at freq_low, 9.95% with iref at 40 uA, and
+       10.64% in one mismatch draw at 40 uA, where the end of the boost set
+       the start-up time (37.6 ns against 31.4 ns).
+     - moderate
+     - The timer was shortened to end the boost about 21 ns after enable at
+       tt, so that where growth is slow it ends before the swing settles.
+       The swing then stays within 5.5% (45 uA) and 2.2% (40 uA) of its final
+       value at freq_low. A boost at the code 6 level was tried and lowered
+       the excess by only about one point.
+     - startup_iref_45 and startup_iref_40 rows and the startup_mismatch row
+       (10 samples) at freq_low; startup row at every corner
+   * - 36
+     - The swing fell 6.6% after the boost ended at slow_cold with 40 uA and
+       was within 2% of its final value only 51.6 ns after enable, close to
+       the end of the 66 ns record whose last cycles set the reference.
+     - minor
+     - With the shorter boost the swing is within 2% of its final value by
+       35 to 41 ns at freq_low and slow_cold, so the record keeps its length.
+     - startup rows; the plateau figures in Design failures

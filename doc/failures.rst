@@ -411,13 +411,89 @@ and still fails on an error in either.
 Start-up and duty cycle missed at crossings
 -------------------------------------------
 
-The crossing run of the redrawn bias (Crossings record) missed three rows
-beyond the sign-off corners: the duty cycle fell to 43.78% in one mismatch
-sample of ten at ss, 1.08 V, -40 C with fast passives, start-up at freq_low
-took 57.5 ns with the reference current 10% low, and 2 of 10 mismatch samples
-at freq_low started in 50.88 and 57.96 ns. The cause of the first is the
-buffer's trip point against the mean of its self-biased input at the weakest
-tank swing; the start-up misses follow the pair's gm at the operating point
-at band 0 and bias code 0, which falls with the reference and with mismatch.
-The old bias gives the same low-reference start-up (57.99 ns), so the redraw
-did not cause it. No fix is made yet; all three stand in signoff/pending.
+The crossing run of the redrawn bias (Crossings record, commit 26966c2)
+missed three rows beyond the sign-off corners: the duty cycle fell to 43.78%
+in one mismatch sample of ten at ss, 1.08 V, -40 C with fast passives,
+start-up at freq_low took 57.5 ns with the reference current 10% low (77.9 ns
+at 20% low), and 2 of 10 mismatch samples at freq_low started in 50.88 and
+57.96 ns. The old bias gives the same low-reference start-up (57.99 ns), so
+the redraw did not cause it. The two causes and their fixes follow.
+
+Start-up boost
+~~~~~~~~~~~~~~
+
+Growth at band 0 and bias code 0 is set by the pair's gm at its operating
+point, which falls with the reference current and with mismatch. At freq_low
+the tank common mode takes about 15 ns to reach its running level after
+enable, and the oscillation then grows with a time constant of about 2.9 ns.
+The same startup bench at bias code 7 read 25.3 ns at freq_low, and the
+settled swing at code 7 is only 3 to 7.3% above code 0 at the five corners,
+so a start-up boost was added to vco_bias: for a short time after enable the
+switched groups of the reference diode and of its vvar copy are cut off, so
+the core starts at the code 7 current whatever the code, and the copy keeps
+vvar where it was. An RC timer on enb (rppd and MIM) and an inverter end the
+boost. Each design below was run with ``signoff sim signoff/rhotank.toml
+startup`` at the five corners and the low-reference bench at freq_low, with
+the buffer of the next section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Design
+     - startup_ns at freq_low (other corners)
+     - Low reference at freq_low, 45 and 40 uA
+     - Swing above its final value after growth
+   * - No boost (run 9 of the README; Crossings record)
+     - 47.07 (14.9 to 25.2)
+     - 57.5 and 77.9
+     -
+   * - Code 7 level, 80 kohm and 0.5 pF, the boost ending about 30 ns after
+       enable at tt, 33 ns at freq_low and 43 ns at slow_cold
+     - 25.27 (12.3 to 18.6)
+     - 28.1 and 31.4
+     - 8.8 and 9.9%
+   * - Code 6 level (group 1 left on)
+     - 27.64 (12.7 to 19.5)
+     - 30.5 and 34.7
+     - 7.4 and 6.2%
+   * - Code 7 level, 60 kohm, ending about 21 ns after enable at tt
+     - 25.27 (12.3 to 18.6)
+     - 28.1 and 33.3
+     - 5.5 and 2.2%
+
+The first design, with ten mismatch samples at freq_low, started in 22.9 to
+27.2 ns. Its review (case 35 of the design review) found the swing held up to
+10.6% above its final value in one mismatch draw at 40 uA, so that the end of
+the boost, not the growth, set the start-up time (37.6 ns). A boost at the code 6
+level lowered that excess by only about one point and started 2.4 ns later.
+The shorter timer was kept: where growth is slow the boost now ends before the
+swing has settled, so there is no plateau to fall from, and where growth is
+fast the swing is within 2% of its final value by 35 to 41 ns. The timer first
+had a preset PMOS and the copy its own series switch. Both were removed, and
+the reference and the copy share one switch, because every device costs
+CPU time in each transient step: RB alone recharges the timer to 98% in
+100 ns off.
+
+Buffer centred for the duty cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The duty cycle sat about 2 points below 50% at every corner with the divider
+load. At ss, 1.08 V, -40 C and fast passives the first inverter's output
+swings least, so the second inverter's trip point against that output's mean
+moves the duty cycle most there (sigma 1.16 points over ten samples). In copies
+of the worst sample, M4 (the second inverter's PMOS) at 2.1, 2.2 and 2.7 um
+against 1.9 um moved it by +1.7, +2.5 and +5.9 points, and doubling both
+second-stage devices lowered it by 0.5 points, because the first inverter then
+swings less. M4 is now 2.1 um, which put that crossing at 47.59 to 52.99%
+in ``signoff sim`` on the working tree. With R1 also halved, as below, the
+working-tree sign-off run reads 49.22 to 51.90% there and 48.50 to 51.83%
+at the five corners.
+
+The same run refused the duty window at slow_cold in one sample: the duty
+cycle drifted 0.51 points across the window (0.5 allowed), because the buffer
+input settles through R1 (100 kohm) with a time constant of about 3.7 ns
+there. R1 was halved to 50 kohm. The same sample then drifted 0.14 points in
+the old window and 0.27 points in a window 2 ns shorter (17 ns, the last
+11 ns measured), which the duty bench now uses to pay for the crossing rows.
+The lower R1 costs about 0.45 ns of start-up at freq_low.

@@ -18,6 +18,7 @@ SETTLED_CYCLES = 20
 DUTY_DRIFT_PCT = 0.5
 KVCO_TUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
 KVCO_BIAS = (4, 0, 7)
+IREF_UA = (45, 40)
 
 # Terminal nets of every sg13_lv device whose nodes can leave the rails.
 # Devices with all terminals between vss and vdd cannot exceed vdd, which is
@@ -139,13 +140,32 @@ def centre(frequencies):
     return float(np.interp(middle, frequencies[order], np.array(KVCO_TUNE)[order]))
 
 
-def startup(arguments):
-    data = load("startup.txt")
+def startup_time(name, enable):
+    """Start-up time in ns of one record, from the enable edge."""
+    data = load(name)
     differential = vector(data, TANK[0]) - vector(data, TANK[1])
-    settle = measure.settle_time(data["time"], differential, arguments.enable,
+    settle = measure.settle_time(data["time"], differential, enable,
                                  tolerance=0.1, settled_cycles=SETTLED_CYCLES,
                                  level=0.0)
-    emit("startup_ns", settle * 1e9)
+    return settle * 1e9
+
+
+def startup(arguments):
+    emit("startup_ns", startup_time("startup.txt", arguments.enable))
+
+
+def startup_iref(arguments):
+    # Measure every record, so that one refused window does not hide the other
+    failures = []
+    for current in IREF_UA:
+        try:
+            emit(f"startup_iref{current}_ns",
+                 startup_time(f"startup_iref{current}.txt", arguments.enable))
+        except MeasureError as error:
+            print(f"error: iref {current} uA: {error}", file=sys.stderr)
+            failures.append(current)
+    if failures:
+        raise MeasureError(f"no start-up figure at iref {', '.join(map(str, failures))} uA")
 
 
 def average_current(data, cycles, names=("i(vdd)",)):
@@ -243,7 +263,7 @@ def stress(arguments):
 
 BENCHES = {
     "osc": osc, "coverage": coverage, "core": core, "kvco": kvco, "startup": startup,
-    "current": current, "duty": duty, "pushing": pushing, "stress": stress,
+    "startup_iref": startup_iref, "current": current, "duty": duty, "pushing": pushing, "stress": stress,
 }
 
 
@@ -251,7 +271,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rhotank.benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--enable", type=float, default=5e-9,
-                        help="enable edge in seconds (startup)")
+                        help="enable edge in seconds (startup, startup_iref)")
     arguments = parser.parse_args(argv)
     return measure.exit_status(BENCHES[arguments.bench], arguments)
 

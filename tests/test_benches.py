@@ -50,3 +50,32 @@ def test_average_current_needs_enough_cycles():
     record = tank_record(lambda phase: 1.0e-3 + 0.0 * phase, cycles=10)
     with pytest.raises(MeasureError):
         benches.average_current(record, 40)
+
+
+def write_start(path, step_ns, enable_ns=5.0, end_ns=66.0, points=100):
+    """A tank record whose swing steps from 0.2 to 1.0 V at step_ns after enable."""
+    time = np.arange(0.0, end_ns * 1e-9, 1.0 / (points * FREQUENCY))
+    swing = np.where(time < (enable_ns + step_ns) * 1e-9, 0.2, 1.0)
+    half = 0.25 * swing * np.sin(2 * np.pi * FREQUENCY * time)
+    rows = np.column_stack([time, 0.6 + half, 0.6 - half])
+    np.savetxt(path, rows, header="time v(ind_p) v(ind_n)", comments="")
+
+
+def test_startup_iref_reads_each_record(tmp_path, monkeypatch, capsys):
+    write_start(tmp_path / "startup_iref45.txt", 20.0)
+    write_start(tmp_path / "startup_iref40.txt", 31.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benches.main(["startup_iref", "--enable", "5e-9"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    period_ns = 1e9 / FREQUENCY
+    assert float(figures["startup_iref45_ns"]) == pytest.approx(20.0, abs=period_ns)
+    assert float(figures["startup_iref40_ns"]) == pytest.approx(31.0, abs=period_ns)
+
+
+def test_startup_iref_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
+    write_start(tmp_path / "startup_iref45.txt", 20.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benches.main(["startup_iref", "--enable", "5e-9"]) != 0
+    captured = capsys.readouterr()
+    assert "startup_iref45_ns" in captured.out
+    assert "iref 40 uA" in captured.err

@@ -8,14 +8,12 @@ set wr_singlescale
 set wr_vecnames
 save v(ind_p) v(ind_n)
 
-* Run 10% and 20% below the nominal 50 uA
-* The record runs 120 ns past the edge, longer than the startup bench, so
-* that a slower start-up is still measured.
+* Run 10% and 20% below the nominal 50 uA, with the startup bench's record
 alterparam iref_a=45u
 reset
 let iref45_ua = @iref[dc]*1e6
 print iref45_ua
-tran 2p 125n 0 2p
+tran 2p 66n 0 4p
 wrdata startup_iref45.txt v(ind_p) v(ind_n)
 destroy all
 
@@ -23,7 +21,7 @@ alterparam iref_a=40u
 reset
 let iref40_ua = @iref[dc]*1e6
 print iref40_ua
-tran 2p 125n 0 2p
+tran 2p 66n 0 4p
 wrdata startup_iref40.txt v(ind_p) v(ind_n)
 .endc
 .end

@@ -165,6 +165,17 @@ its output is pulled to vdd, so R1 carries nothing and both outputs sit low.
 The bank dividers are switched off by a NOR with enb, and vvar is not held
 while disabled. Design failures keeps the designs that were tried.
 
+## Start-up
+
+After enable the core starts at the code 7 current whatever the bias code.
+For about 20 ns (0.69 RC of a 60 kohm rppd and a 0.5 pF MIM on enb) one
+switch cuts the switched groups of the reference diode and of its vvar copy,
+so vbn sits at the code 7 level and vvar does not move. The bias then
+returns to the programmed code, and the swing settles to that code's level,
+3 to 7% lower. While disabled the timer recharges through the same resistor,
+to 98% after 100 ns off. At freq_low, band 0 and bias code 0 start in about
+26 ns instead of 47 ns without the boost.
+
 ## Layout of the core
 
 The core (pair, coupling capacitors, gate resistors, varactors, fixed
