@@ -428,20 +428,21 @@ estimated from their device list, not from a layout:
      - Estimated area
      - Basis
    * - vco_bias
-     - about 1,600 um2
-     - 44 small MOS, most at 0.27 or 2 um width, and the 1 pF vvar bypass
-       (25.8 um square MIM), which can sit over the devices
+     - about 2,000 um2
+     - 46 small MOS, most at 0.27 or 2 um width, the 1 pF vvar bypass
+       (25.8 um square MIM), which can sit over the devices, and the
+       start-up timer (an 18.3 um square MIM and a 114 um rppd)
    * - vco_buffer, both
-     - about 1,000 um2
-     - per side a 5.8 um square MIM, a 200 um rppd folded in about
-       200 um2, and six small MOS
+     - about 800 um2
+     - per side a 5.8 um square MIM, a 100 um rppd folded in about
+       100 um2, and six small MOS
    * - inductor
      - about 90,000 um2
      - your 8 nH coil, outside the macro. A square spiral of four turns,
        10 um wide at 2 um spacing and 300 um across, gives 8.0 nH by the
        modified Wheeler formula; whether it reaches a Q of 10 is not checked
 
-So the macro without its inductor takes about 17,300 um2, and the coil
+So the macro without its inductor takes about 17,500 um2, and the coil
 about five times as much.
 
 What is not drawn
@@ -466,12 +467,6 @@ Known limits
   amplitude and leaves that out.
 - The phase-noise stretch row is missed (-103.4 against -108 dBc/Hz), and the
   figure is an estimate.
-- The crossing runs (Crossings record) miss three rows outside the sign-off
-  corners: the duty cycle at ss, 1.08 V, -40 C with fast passives falls to
-  43.8% in one mismatch sample of ten, start-up at freq_low takes 57.5 ns with
-  a reference current 10% low, and 2 of 10 mismatch samples at freq_low start
-  in 50.9 and 58.0 ns. Keep the reference current at 50 uA and allow 60 ns
-  for start-up at the slowest corner.
 - The frequency settles to within 1 MHz of its final value 230 to 418 ns after
   enable (crossings), well after the swing has settled.
 - The buffers, the bias and the inductor are not drawn, and the core's route

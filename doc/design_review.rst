@@ -66,9 +66,10 @@ names the pending entry that brings it.
      - moderate
      - The trip point is held near vdd/2 by the buffer sizing.
      - duty rows with 10 mismatch samples at all corners; the sf and fs
-       crossings (45.37% least, at fs_low_hot) and the low-supply crossing
-       at slow_cold_bcs, which misses with 43.78% in one sample of ten and
-       stands in signoff/pending (Crossings record)
+       crossings (Crossings record); the crossing at ss, 1.08 V, -40 C with
+       bcs passives, which read 43.78% in one sample of ten before the
+       buffer was centred (Design failures) and is now kept as the rows
+       duty_min_low_supply_bcs and duty_max_low_supply_bcs
    * - 7
      - The phase-noise split gave the inductor 40%, which a noise factor of 3
        does not allow, and left out the varactor bias noise.
@@ -148,8 +149,8 @@ names the pending entry that brings it.
        drawn core and the model add theirs.
      - serious
      - Steady-state benches start enabled from the operating point with a
-       0.6 pC differential kick and measure the last 20 cycles of a 19 or
-       20 ns transient, and the measurement refuses a window whose amplitude,
+       0.6 pC differential kick and measure the last 20 cycles of a 17 ns
+       (duty) or 21 ns transient, and the measurement refuses a window whose amplitude,
        period or duty cycle still drifts (tests on a growing and a decaying
        sine and on chirps in both directions). Nothing gets an .ic.
      - the CPU-seconds of the clean-clone CI run, recorded in the README
@@ -161,10 +162,11 @@ names the pending entry that brings it.
      - While disabled a starved PMOS trickles a diode that holds vbn just
        below threshold, so MP and MN carry about 5 uA and the tank rests near
        0.87 V. The designs tried are in Design failures.
-     - startup row at every corner (47.07 ns worst, at freq_low, in run 7 of
-       the README); the second enable and low iref in the Crossings record,
-       where start-up at freq_low misses with iref 10% low (57.5 ns) and in
-       2 of 10 mismatch samples, both in signoff/pending
+     - startup row at every corner; the second enable in the Crossings
+       record. Start-up at freq_low missed with iref 10% low (57.5 ns) and in
+       2 of 10 mismatch samples until the start-up boost (case 35), and
+       these cases are now the rows startup_iref_45, startup_iref_40 and
+       startup_mismatch
    * - 19
      - Disabled at tt and band 8: 184 uA from vdd and both outputs mid-rail
        into the dividers.
@@ -211,8 +213,11 @@ names the pending entry that brings it.
      - The CPU budget did not close with two starts, 100 ns off and a low-iref
        start per corner in CI.
      - serious
-     - The second enable, the low-iref starts and the frequency settling are
-       crossings, run by ``make crossings`` outside CI. Steps stay at 2 ps.
+     - The second enable and the frequency settling are crossings, run by
+       ``make crossings`` outside CI. The low-iref starts are rows at
+       freq_low alone, where the crossing run found them slowest. Start-up
+       records use 4 ps steps, which read within 0.01 ns of 2 ps at
+       freq_low for half the CPU time; steady-state windows keep 2 ps.
      - the crossings record; the CPU-seconds of the CI run
    * - 25
      - Bit 0 cannot share the centroid of a 4 by 4 bank, whose centre falls on
