@@ -145,7 +145,7 @@ names its corners, and all but the two stretch rows are met, with the drawn core
 the bias and buffers as schematics. The source column says where each figure
 comes from: the transistors of the extracted core ("extracted layout"), or
 the model, which is built from simulations of the same netlists. All figures
-come from run 7 of the README.
+come from run 10 of the README.
 
 .. list-table::
    :header-rows: 1
@@ -159,9 +159,9 @@ come from run 7 of the README.
      - Source
    * - centre_frequency (band 8, bias code 4, 0.6 V)
      - 2.40 to 2.4835 GHz, at tt
-     - 2.4287 GHz
+     - 2.4316 GHz
      - tt
-     - 28.7 MHz to the lower end
+     - 31.6 MHz to the lower end
      - extracted layout
    * - output_swing (reach between the rails, centre and lowest codes)
      - at least 90% of vdd
@@ -171,67 +171,67 @@ come from run 7 of the README.
      - extracted layout
    * - coverage_low (band 0 at 1.0 V)
      - at most 2.38 GHz
-     - 2.2858 GHz
+     - 2.2881 GHz
      - freq_high
-     - 94 MHz
+     - 92 MHz
      - extracted layout
    * - coverage_high (band 15 at 0.2 V)
      - at least 2.50 GHz
-     - 2.6534 GHz
+     - 2.6572 GHz
      - freq_low
-     - 153 MHz
+     - 157 MHz
      - extracted layout
    * - band_overlap (adjacent codes, 0.2 to 1.0 V)
      - at least 5 MHz
-     - 15.17 MHz (codes 7 and 8)
+     - 15.24 MHz (codes 7 and 8)
      - freq_low
      - 10.2 MHz
      - model
    * - kvco_min and kvco_max (band 8, bias codes 0, 4 and 7, 0.2 V steps)
      - 40 to 160 MHz/V
-     - 42.1 and 111.8 MHz/V
+     - 42.3 and 112.4 MHz/V
      - freq_low, slow_cold
-     - 5% and 30%
+     - 5.7% and 30%
      - extracted layout
    * - startup (band 0, bias code 0, from the disabled state)
      - at most 50 ns
-     - 47.07 ns
+     - 25.73 ns
      - freq_low
-     - 6%
+     - 49%
      - extracted layout
    * - supply_current (band 8, bias code 4, with iref)
      - at most 1.25 mA, at tt
-     - 1.2188 mA
+     - 1.2046 mA
      - tt
-     - 2.5%
+     - 3.6%
      - extracted layout
    * - duty_min and duty_max (10 mismatch samples, centre and lowest codes)
      - 45 to 55%
-     - 46.11 and 51.64%
-     - slow_cold
-     - 1.1 points
+     - 48.50 and 51.83%
+     - freq_low, slow_cold
+     - 3.2 points
      - extracted layout
    * - phase_noise (1 MHz offset, centre codes, 0.6 V)
      - at most -100 dBc/Hz
-     - -103.4 dBc/Hz (estimate)
+     - -103.5 dBc/Hz (estimate)
      - fast_hot
-     - 3.4 dB
+     - 3.5 dB
      - model
    * - model_agreement (model against transistor frequency, centre codes)
      - at most 1.5%
-     - 0.79%
+     - 0.77%
      - fast_hot
-     - 0.71 points
+     - 0.73 points
      - model and extracted layout
    * - pushing (stretch)
      - at most 15 MHz/V
-     - 52.8 MHz/V
+     - 52.3 MHz/V
      - freq_high
      - missed
      - extracted layout
    * - phase_noise_stretch
      - at most -108 dBc/Hz
-     - -103.4 dBc/Hz (estimate)
+     - -103.5 dBc/Hz (estimate)
      - fast_hot
      - missed
      - model
@@ -243,19 +243,38 @@ come from run 7 of the README.
      - extracted layout
    * - disabled_current (own row, en at 0, band 15, without iref)
      - at most 10 uA, at tt
-     - 5.31 uA
+     - 5.30 uA
      - tt
      - 47%
      - extracted layout
    * - core_coverage_high (the core's own sign-off, band 15 at 0.2 V)
      - at least 2.50 GHz
-     - 2.6534 GHz
+     - 2.6572 GHz
      - freq_low
-     - 153 MHz
+     - 157 MHz
+     - extracted layout
+   * - duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss,
+       1.08 V, -40 C, bcs passives, 10 mismatch samples)
+     - 45 to 55%
+     - 49.22 and 51.90%
+     - freq_high at 1.08 V
+     - 3.1 points
+     - extracted layout
+   * - startup_mismatch (own row, 10 mismatch samples)
+     - at most 50 ns
+     - 28.11 ns
+     - freq_low
+     - 44%
+     - extracted layout
+   * - startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low)
+     - at most 50 ns
+     - 28.58 and 34.27 ns
+     - freq_low
+     - 31%
      - extracted layout
 
-Other figures of run 7: the tuning range at band 8 (kvco bench) is 59.1 to
-65.8 MHz over 0.2 to 1.0 V, the centre of the C-V curve (vc) lies at 0.587 to 0.631 V, the
+Other figures of run 10: the tuning range at band 8 (kvco bench) is 59.3 to
+66.1 MHz over 0.2 to 1.0 V, the centre of the C-V curve (vc) lies at 0.587 to 0.631 V, the
 model's temperature drift at band 8 is -45 to +53 ppm/C across the corners,
 and the drawn core reads 4.4 to 4.9% lower in frequency than its schematic.
 
@@ -263,7 +282,7 @@ Curves
 ------
 
 The curves below are drawn by doc/plots.py from the figures and records of
-run 7 and are marked as generated.
+run 10 and are marked as generated.
 
 .. figure:: tuning_curves.png
 
@@ -307,14 +326,14 @@ the frequency step that the transistors show between bias codes 4 and 5.
      - Share of the phase-noise power
      - At tt
    * - Varactor and its bias (varactors, gate resistors, vvar generator, tune line)
-     - 54.6%
-     - 57.5%
+     - 55.3%
+     - 58.4%
    * - Pair (MP, MN and their gate resistors)
-     - 28.6%
-     - 26.8%
+     - 28.1%
+     - 26.2%
    * - Bias mirror
-     - 16.2%
-     - 14.9%
+     - 16.0%
+     - 14.6%
    * - Inductor
      - 0.5%
      - 0.7%
@@ -322,10 +341,10 @@ the frequency step that the transistors show between bias codes 4 and 5.
      - 0.04%
      - 0.05%
    * - Buffers and dividers
-     - 0.006%
-     - 0.007%
+     - 0.011%
+     - 0.012%
    * - Total (estimate)
-     - -103.4 dBc/Hz
+     - -103.5 dBc/Hz
      - -104.9 dBc/Hz
 
 At 1 MHz the white noise at the carrier gives only about 3% of the total.
@@ -339,21 +358,22 @@ The estimate has known errors, found when the model was reviewed (Design
 review, cases 29, 32 and 33). The common-mode path takes its sensitivity from
 the frequency step between bias codes 4 and 5 of the transistor transients,
 which also carries the amplitude change; a common-mode current injected at
-fast_hot gave 89.4 MHz/V against the 215.8 MHz/V used, so that path (about
-38% of the total there) may be up to 7.7 dB pessimistic. The model's KVCO at
+fast_hot gave 89.4 MHz/V when the model was reviewed, against the 215.8 MHz/V
+used then, so that path (about 38% of the total there) may be up to 7.7 dB
+pessimistic. Run 10 uses 213.1 MHz/V there. The model's KVCO at
 the centre code is 5.5 to 10% below the transistors', which makes the
 varactor path up to 0.9 dB optimistic, and adding the two paths as powers
 moves the total by up to 0.8 dB either way. No transient-noise simulation
 checks the absolute level.
 
 As an outside check, Leeson's formula without its flicker corner, fed with
-the amplitude of the transistor transient (1.151 V differential at tt), the
+the amplitude of the transistor transient (1.149 V differential at tt), the
 tank conductance (1.20 mS, from the thermal noise of everything but the pair)
-and the noise factor that .noise gives (4.24), gives -118.4 dBc/Hz at 1 MHz
-at tt, against the model's -104.9 dBc/Hz. The gap of 13.5 dB is the
+and the noise factor that .noise gives (4.23), gives -118.4 dBc/Hz at 1 MHz
+at tt, against the model's -104.9 dBc/Hz. The gap of 13.4 dB is the
 low-frequency noise above, which Leeson's white-noise form leaves out: with
 the same inputs, the formula equals the model's white term exactly. At the
-worst corner, fast_hot, the two read -118.2 and -103.4 dBc/Hz.
+worst corner, fast_hot, the two read -118.2 and -103.5 dBc/Hz.
 
 Frequency margin
 ----------------
@@ -376,33 +396,33 @@ corner.
      - Temperature
      - Extraction
    * - low, freq_high
-     - 87.7 MHz
-     - 183.5
-     - -100.2
-     - -0.2
+     - 85.3 MHz
+     - 181.4
+     - -100.7
+     - +0.1
      - +4.5
-     - +65.0
+     - +65.2
    * - low, fast_hot
-     - 89.5 MHz
-     - 186.1
-     - -93.2
-     - -0.1
-     - -3.3
-     - +64.7
+     - 87.8 MHz
+     - 184.0
+     - -93.0
+     - +0.2
+     - -3.4
+     - +64.9
    * - high, freq_low
-     - 172.8 MHz
-     - 255.3
-     - -87.2
-     - -1.5
-     - +6.2
-     - -172.4
+     - 176.8 MHz
+     - 259.7
+     - -88.1
+     - -1.0
+     - +6.1
+     - -173.2
    * - high, slow_cold
-     - 181.0 MHz
-     - 271.0
-     - -84.4
-     - -1.1
+     - 185.9 MHz
+     - 275.5
+     - -84.2
+     - -0.9
      - -4.5
-     - -174.0
+     - -175.0
 
 The low end is band 0 at 1.0 V against 2.38 GHz, and the high end band 15
 at 0.2 V against 2.50 GHz, from the model, in MHz. The margin is the typical
@@ -410,14 +430,14 @@ margin plus the process, supply and temperature shares. The extraction share
 is already inside the typical margin, which is taken on the drawn core: the
 wiring of the drawn core lowers every frequency, which helps the low end and
 costs the high end. The model's coverage ends agree with the transistors to
-within 7 MHz (2.2923 against 2.2858 GHz at freq_high, 2.6728 against 2.6534
-GHz at freq_low).
+within 7 MHz at the low end and 20 MHz at the high end (2.2947 against
+2.2881 GHz at freq_high, 2.6768 against 2.6572 GHz at freq_low).
 
 Area
 ----
 
 The drawn core measures 98.4 by 149.7 um, and its sign-off prints
-vco_core.area_um2 = 14,730 in run 7. The blocks that are not drawn are
+vco_core.area_um2 = 14,730 in run 10. The blocks that are not drawn are
 estimated from their device list, not from a layout:
 
 .. list-table::
@@ -460,14 +480,14 @@ on Q are given in the design failures record.
 Known limits
 ------------
 
-- The pushing stretch row is missed on the transistors (15.8 to 52.8 MHz/V
+- The pushing stretch row is missed on the transistors (18.8 to 52.3 MHz/V
   against 15 MHz/V). The tank swings from rail to rail, so its amplitude and
   the varactor's large-signal capacitance follow vdd. The model's own pushing
-  figure (pushing_fixed_amplitude_mhz_v, 1.5 to 8.5 MHz/V) holds the
+  figure (pushing_fixed_amplitude_mhz_v, 2.3 to 5.9 MHz/V) holds the
   amplitude and leaves that out.
-- The phase-noise stretch row is missed (-103.4 against -108 dBc/Hz), and the
+- The phase-noise stretch row is missed (-103.5 against -108 dBc/Hz), and the
   figure is an estimate.
-- The frequency settles to within 1 MHz of its final value 230 to 418 ns after
+- The frequency settles to within 1 MHz of its final value 228 to 416 ns after
   enable (crossings), well after the swing has settled.
 - The buffers, the bias and the inductor are not drawn, and the core's route
   resistance is estimated, not extracted.

@@ -240,7 +240,7 @@ names the pending entry that brings it.
        leaves the frequency 7 MHz off for about 240 ns.
      - moderate
      - Printed by the crossings run at every locked corner and recorded there.
-     - the Crossings record: 230 to 418 ns to within 1 MHz, worst at
+     - the Crossings record: 228 to 416 ns to within 1 MHz, worst at
        freq_low
 
 Review of the model

@@ -433,8 +433,10 @@ switched groups of the reference diode and of its vvar copy are cut off, so
 the core starts at the code 7 current whatever the code, and the copy keeps
 vvar where it was. An RC timer on enb (rppd and MIM) and an inverter end the
 boost. Each design below was run with ``signoff sim signoff/rhotank.toml
-startup`` at the five corners and the low-reference bench at freq_low, with
-the buffer of the next section.
+startup`` at the five corners and the low-reference bench at freq_low,
+with the buffer's M4 at 2.1 or 2.15 um and R1 still at 100 kohm (next
+section). The design kept, with R1 at 50 kohm, reads 25.73 ns at freq_low in
+run 10 of the README.
 
 .. list-table::
    :header-rows: 1

@@ -27,11 +27,11 @@ divide-by-two.
 
 ## Results
 
-All figures below come from run 7, `.ci/run` on a clean clone of commit
-db5b421, started with `env HOME= CI=true /usr/bin/time -v bash .ci/run`.
-It exited 0 in 46 min 48 s of wall time on an eight-core machine with nothing
-else running, with 195 tests passed, 0 violations from layout/rules.py on the
-drawn core, `SIGNOFF PASS` for signoff/rhotank.toml (15 of 15 rows, both
+All figures below come from run 10, `.ci/run` on a clean clone of commit
+f3b2480, started with `env HOME= CI=true /usr/bin/time -v bash .ci/run`.
+It exited 0 in 49 min 42 s of wall time on an eight-core machine with nothing
+else running, with 197 tests passed, 0 violations from layout/rules.py on the
+drawn core, `SIGNOFF PASS` for signoff/rhotank.toml (20 of 20 rows, both
 faults caught) and `SIGNOFF OPEN` for signoff/vco_core.toml, whose one open
 item is on the pending list.
 
@@ -45,52 +45,60 @@ sources, the model's budgets and the curves.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
-| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.4287 GHz | tt | 28.7 MHz to the lower end | met |
+| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.4316 GHz | tt | 31.6 MHz to the lower end | met |
 | output_swing, reach between the rails, centre and lowest codes | at least 90% of vdd | 100% | every corner | 10 points | met |
-| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.2858 GHz | freq_high | 94 MHz | met |
-| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.6534 GHz | freq_low | 153 MHz | met |
-| band_overlap (model) | at least 5 MHz | 15.17 MHz, codes 7 and 8 | freq_low | 10.2 MHz | met |
-| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 42.1 MHz/V | freq_low | 5% | met |
-| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 111.8 MHz/V | slow_cold | 30% | met |
-| startup (band 0, bias 0, from the disabled state) | at most 50 ns | 47.07 ns (14.9 to 25.2 ns at the other corners) | freq_low | 6% (the 45 ns aim is missed) | met |
-| supply_current (band 8, bias 4, with iref) | at most 1.25 mA, typical | 1.2188 mA | tt | 2.5% | met |
-| disabled_current (own row, en at 0, band 15, without iref) | at most 10 uA, typical | 5.31 uA | tt | 47% | met |
-| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 46.11 to 51.64% | slow_cold | 1.1 points | met |
-| phase_noise (model estimate) | at most -100 dBc/Hz | -103.4 dBc/Hz | fast_hot | 3.4 dB | met |
-| model_agreement (model against transistors, centre codes) | at most 1.5% | 0.79% | fast_hot | 0.71 points | met |
+| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.2881 GHz | freq_high | 92 MHz | met |
+| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.6572 GHz | freq_low | 157 MHz | met |
+| band_overlap (model) | at least 5 MHz | 15.24 MHz, codes 7 and 8 | freq_low | 10.2 MHz | met |
+| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 42.3 MHz/V | freq_low | 5.7% | met |
+| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 112.4 MHz/V | slow_cold | 30% | met |
+| startup (band 0, bias 0, from the disabled state) | at most 50 ns | 25.73 ns (12.3 to 18.6 ns at the other corners) | freq_low | 49% (the 45 ns aim is met) | met |
+| supply_current (band 8, bias 4, with iref) | at most 1.25 mA, typical | 1.2046 mA | tt | 3.6% | met |
+| disabled_current (own row, en at 0, band 15, without iref) | at most 10 uA, typical | 5.30 uA | tt | 47% | met |
+| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 48.50 to 51.83% | freq_low, slow_cold | 3.2 points | met |
+| phase_noise (model estimate) | at most -100 dBc/Hz | -103.5 dBc/Hz | fast_hot | 3.5 dB | met |
+| model_agreement (model against transistors, centre codes) | at most 1.5% | 0.77% | fast_hot | 0.73 points | met |
 | device_stress (own row, band 15, bias 7) | at most 1.5 V | 1.488 V | fast_hot | 0.8% | met |
-| pushing (stretch) | at most 15 MHz/V | 15.8 to 52.8 MHz/V | freq_high | | missed, stretch |
-| phase_noise_stretch (model estimate) | at most -108 dBc/Hz | -103.4 dBc/Hz | fast_hot | | missed, stretch |
-| core_coverage_high (signoff/vco_core.toml, band 15, 0.2 V) | at least 2.50 GHz | 2.6534 GHz | freq_low | 153 MHz | met on the extracted core, open while the bias and buffers are undrawn |
+| duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss, 1.08 V, -40 C, bcs passives, 10 samples) | 45 to 55% | 49.22 to 51.90% | freq_high at 1.08 V | 3.1 points | met |
+| startup_mismatch (own row, 10 samples) | at most 50 ns | 28.11 ns (23.37 to 28.11) | freq_low | 44% | met |
+| startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low) | at most 50 ns | 28.58 and 34.27 ns | freq_low | 31% | met |
+| pushing (stretch) | at most 15 MHz/V | 18.8 to 52.3 MHz/V | freq_high | | missed, stretch |
+| phase_noise_stretch (model estimate) | at most -108 dBc/Hz | -103.5 dBc/Hz | fast_hot | | missed, stretch |
+| core_coverage_high (signoff/vco_core.toml, band 15, 0.2 V) | at least 2.50 GHz | 2.6572 GHz | freq_low | 157 MHz | met on the extracted core, open while the bias and buffers are undrawn |
 
-Other figures of run 7: the C-V centre vc lies at 0.587 to 0.631 V (kvco
-bench), the tuning range at band 8 is 59.1 to 65.8 MHz over 0.2 to 1.0 V, the
-model's frequency is 0.05 to 0.79% above or below the transistors', and the
+Other figures of run 10: the C-V centre vc lies at 0.587 to 0.631 V (kvco
+bench), the tuning range at band 8 is 59.3 to 66.1 MHz over 0.2 to 1.0 V, the
+model's frequency is 0.04 to 0.77% above or below the transistors', and the
 drawn core passes the kit's KLayout DRC with zero errors and matches its
 schematic in LVS. The planted faults were caught: bias_base_array on
 supply_current, bank_bit2_five_units (bit 2 of the bank drawn with five units)
 on band_overlap, and bank_unit_via (a via left out under one bank unit) by
 LVS.
 
-The crossing runs (Crossings record), outside CI, miss three rows beyond
-the sign-off corners: the duty cycle at ss, 1.08 V, -40 C with fast passives
-(43.78% in one of ten mismatch samples), start-up at freq_low with the
-reference current 10% low (57.5 ns), and start-up at freq_low in 2 of 10
-mismatch samples (50.88 and 57.96 ns). They stand in signoff/pending.
+The crossing runs (Crossings record), outside CI, meet every row beyond the
+sign-off corners. Three cases that missed before the start-up boost and the
+centred buffer (duty at ss, 1.08 V, -40 C with bcs passives, start-up at
+freq_low with a low reference, start-up at freq_low with mismatch) are kept
+as the own rows above.
 
 ### CPU time of CI
 
-Run 7 spent 5,248 CPU-s (5,196.3 user and 51.4 system), 12.5% inside the
+Run 10 spent 5,527 CPU-s (5,474.2 user and 52.7 system), 7.9% inside the
 6,000 CPU-seconds that CI is held to. CI runs signoff two simulations at a
 time, as a two-core CI machine would; on this eight-core machine that took
-47 minutes, and on two cores it would take about 44 (CPU time over two).
-The model bench alone, `signoff sim signoff/rhotank.toml model -j 2` on the
-same circuits, spent 361 CPU-s over its five corners while one crossing
-simulation ran on another core; the fault
-bank_bit2_five_units runs it once more, so the model's share of run 7 is
-about 720 CPU-s, 14%. Design failures records how the budget was reached:
-the bias was redrawn with 44 devices instead of 97, because every device
-costs the same in each transient step.
+50 minutes, and on two cores it would take about 46 (CPU time over two).
+The five crossing rows cost about 650 CPU-s in the crossing run (316 for
+ten duty samples at 1.08 V, 283 for ten start-up samples and 56 for the two
+low-reference starts). Start-up records with 4 ps steps instead of 2 ps (32
+against 56 CPU-s for one start-up at freq_low) and a duty window 2 ns
+shorter won back part of it, and run 10 spent 242 CPU-s more than run 9. Design failures records how the budget was reached: the bias was
+redrawn with 44 devices instead of 97, because every device costs the same
+in each transient step, and the start-up boost added only three.
+
+In run 7 (commit db5b421, 5,248 CPU-s) the model bench alone, `signoff sim
+signoff/rhotank.toml model -j 2` on the same circuits, spent 361 CPU-s over
+its five corners; the fault bank_bit2_five_units runs it once more, so the
+model's share was about 720 CPU-s, 14%.
 
 Run 6, the same command on a clean clone of commit 691e78d (the design of run
 4, before the redrawn bias and without the model), spent 7,654 CPU-s in 17 min
@@ -109,6 +117,7 @@ ran on other cores for about five of those minutes.
 | 7 | `.ci/run` on a clean clone of commit db5b421, the redrawn bias and the model | 5,248 |
 | 8 | `.ci/run` on a clean clone of commit bfc2854, which adds run 7's records and the datasheet; every figure as in run 7, 44 min 45 s | 5,057 |
 | 9 | `.ci/run` on a clean clone of commit 45d028c, after a clean-up of the scripts; every figure as in run 7, 46 min 59 s | 5,285 |
+| 10 | `.ci/run` on a clean clone of commit f3b2480, the start-up boost, the centred buffer and the crossing rows, 49 min 42 s | 5,527 |
 
 ## Model
 
