@@ -1,44 +1,18 @@
 """Figures of the rhotank crossing benches"""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from rhotank import measure
+from rhotank.benches import emit, settle, tank
 from rhotank.measure import MeasureError
 
-TANK = ("v(ind_p)", "v(ind_n)")
-SETTLE_TOLERANCE = 0.1
-SETTLED_CYCLES = 20
 OFF_WINDOW = 10e-9
 FINAL_CYCLES = 20
 FREQUENCY_BAND = 1e6
 STILL_WINDOW = 50e-9
-
-
-def tank(name):
-    """Time and differential tank voltage of a record in the run folder."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    data = measure.read_wrdata(Path(folder) / name)
-    for vector in TANK:
-        if vector not in data:
-            raise MeasureError(f"{name} has no vector {vector}; it has {', '.join(data)}")
-    return data["time"], data[TANK[0]] - data[TANK[1]]
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}")
-
-
-def startup_time(time, differential, start):
-    """Amplitude settling from start, as the startup bench measures it."""
-    return measure.settle_time(time, differential, start, tolerance=SETTLE_TOLERANCE,
-                               settled_cycles=SETTLED_CYCLES, level=0.0)
 
 
 def startup_again(arguments):
@@ -46,8 +20,8 @@ def startup_again(arguments):
 
     # Check that the first start-up settled before the disable edge
     first = time < arguments.disable
-    emit("first_startup_ns", startup_time(time[first], differential[first],
-                                          arguments.enable) * 1e9)
+    emit("first_startup_ns",
+         settle(time[first], differential[first], arguments.enable) * 1e9)
 
     # Check that the tank stopped before the second edge
     off = (time >= arguments.reenable - OFF_WINDOW) & (time < arguments.reenable)
@@ -55,7 +29,7 @@ def startup_again(arguments):
         raise MeasureError(f"too few points in the {OFF_WINDOW * 1e9:g} ns before the second edge")
     emit("off_pp_mv", float(np.ptp(differential[off])) * 1e3)
 
-    emit("startup_ns", startup_time(time, differential, arguments.reenable) * 1e9)
+    emit("startup_ns", settle(time, differential, arguments.reenable) * 1e9)
 
 
 def settling(arguments):

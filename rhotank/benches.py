@@ -140,14 +140,22 @@ def centre(frequencies):
     return float(np.interp(middle, frequencies[order], np.array(KVCO_TUNE)[order]))
 
 
+def tank(name):
+    """Time and differential tank voltage of a record in the run folder."""
+    data = load(name)
+    return data["time"], vector(data, TANK[0]) - vector(data, TANK[1])
+
+
+def settle(time, differential, start):
+    """Amplitude settling time in seconds from start, as every start-up row takes it."""
+    return measure.settle_time(time, differential, start, tolerance=0.1,
+                               settled_cycles=SETTLED_CYCLES, level=0.0)
+
+
 def startup_time(name, enable):
     """Start-up time in ns of one record, from the enable edge."""
-    data = load(name)
-    differential = vector(data, TANK[0]) - vector(data, TANK[1])
-    settle = measure.settle_time(data["time"], differential, enable,
-                                 tolerance=0.1, settled_cycles=SETTLED_CYCLES,
-                                 level=0.0)
-    return settle * 1e9
+    time, differential = tank(name)
+    return settle(time, differential, enable) * 1e9
 
 
 def startup(arguments):
