@@ -549,7 +549,7 @@ C {devices/lab_pin.sym} 2300 -1430 0 0 {name=l_RB_t lab=dlyn}
 C {devices/lab_pin.sym} 2300 -1370 0 0 {name=l_RB_b lab=enb}
 T {60 kohm; rppd, not rhigh, for a 10% spread.
 While disabled it recharges dlyn from enb,
-to 98% after 100 ns off} 2340 -1410 0 0 0.2 0.2 {}
+to 96% after 100 ns off} 2340 -1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 -1250 0 0 {name=CB model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -1280 0 0 {name=l_CB_t lab=dlyn}
 C {devices/lab_pin.sym} 2300 -1220 0 0 {name=l_CB_b lab=vss}

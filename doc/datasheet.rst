@@ -124,7 +124,7 @@ The bias code sets the core current. Code 4 is the design point of every
 figure below except start-up, which is given at code 0, the slowest. A higher
 code raises the current and the swing. For about 20 ns after enable the core
 runs at the code 7 current whatever the code, so start-up depends little on
-the code you choose; the swing then settles 3 to 7% lower, at its own code's
+the code you choose; the swing then settles 3 to 7% lower (Design failures), at its own code's
 level.
 
 While en is 0 the buffers are cut and both outputs sit at vss, the bank

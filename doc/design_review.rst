@@ -134,7 +134,7 @@ names the pending entry that brings it.
      - A crossing run of the macro with mismatch at sf and fs. The buffer
        block bench alone, with 10 mismatch samples at sf and fs and 0.25 V
        input, gave 49.5 to 50.6%.
-     - the sf and fs crossings of the Crossings record, 45.37 to 49.98% over
+     - the sf and fs crossings of the Crossings record, 47.93 to 50.80% over
        eight corners with 10 samples each
    * - 16
      - The bank dividers drew their current through the band pins, so idd

@@ -426,8 +426,9 @@ Growth at band 0 and bias code 0 is set by the pair's gm at its operating
 point, which falls with the reference current and with mismatch. At freq_low
 the tank common mode takes about 15 ns to reach its running level after
 enable, and the oscillation then grows with a time constant of about 2.9 ns.
-The same startup bench at bias code 7 read 25.3 ns at freq_low, and the
-settled swing at code 7 is only 3 to 7.3% above code 0 at the five corners,
+Copies of the startup deck of commit 05ebe59 at bias code 7, run in ngspice
+from their ``signoff sim`` folders, read 25.3 ns at freq_low, and a settled
+swing only 3 to 7.3% above that of code 0 at the five corners,
 so a start-up boost was added to vco_bias: for a short time after enable the
 switched groups of the reference diode and of its vvar copy are cut off, so
 the core starts at the code 7 current whatever the code, and the copy keeps
@@ -474,7 +475,7 @@ swing has settled, so there is no plateau to fall from, and where growth is
 fast the swing is within 2% of its final value by 35 to 41 ns. The timer first
 had a preset PMOS and the copy its own series switch. Both were removed, and
 the reference and the copy share one switch, because every device costs
-CPU time in each transient step: RB alone recharges the timer to 98% in
+CPU time in each transient step: RB alone recharges the timer to 96% in
 100 ns off.
 
 Buffer centred for the duty cycle
@@ -498,4 +499,8 @@ input settles through R1 (100 kohm) with a time constant of about 3.7 ns
 there. R1 was halved to 50 kohm. The same sample then drifted 0.14 points in
 the old window and 0.27 points in a window 2 ns shorter (17 ns, the last
 11 ns measured), which the duty bench now uses to pay for the crossing rows.
-The lower R1 costs about 0.45 ns of start-up at freq_low.
+The lower R1 costs about 0.45 ns of start-up at freq_low. The frequency
+windows were not shortened in the same way: the osc bench with 19 ns windows
+(``signoff sim`` at the five corners on the working tree) read a period drift
+of 0.0096% at slow_cold, against the 0.01% that the measurement allows, so
+they stay at 21 ns.

@@ -181,9 +181,9 @@ For about 20 ns (0.69 RC of a 60 kohm rppd and a 0.5 pF MIM on enb) one
 switch cuts the switched groups of the reference diode and of its vvar copy,
 so vbn sits at the code 7 level and vvar does not move. The bias then
 returns to the programmed code, and the swing settles to that code's level,
-3 to 7% lower. While disabled the timer recharges through the same resistor,
-to 98% after 100 ns off. At freq_low, band 0 and bias code 0 start in about
-26 ns instead of 47 ns without the boost.
+3 to 7% lower (Design failures). While disabled the timer recharges through the same resistor,
+to 96% after 100 ns off (one RC is 30 ns). At freq_low, band 0 and bias code 0 start in 25.73 ns
+in run 10, against 47.07 ns without the boost in run 9.
 
 ## Layout of the core
 
