@@ -81,8 +81,8 @@ plot: $(CORE_GDS)
 clean:
 	rm -rf build
 
-# Crossing runs outside CI, WORKERS signoff sim at a time
-WORKERS ?= 4
+# Crossing runs outside CI, judged by signoff into build/signoff/rhotank_crossings
+WORKERS ?= $(shell nproc)
 .PHONY: crossings
 crossings: setup netlist layout
-	$(PYTHON) crossings/run.py $(WORKERS)
+	signoff run -j $(WORKERS) crossings/rhotank_crossings.toml

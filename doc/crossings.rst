@@ -5,20 +5,42 @@ The sign-off holds every transistor row at five corners. The crossing runs
 check the macro where the specification's ranges cross in ways those corners
 do not: skewed processes, the low supply with either passive extreme, the
 passives at opposite extremes, a second enable edge, a low reference current,
-start-up with mismatch, and the frequency settling after enable. Each runs the
-shortest bench that shows the row once, outside CI; a case that missed a row
-and was mended is kept as a row of the sign-off (Misses mended). You run them
-with ``make crossings WORKERS=6``, which calls crossings/run.py on
-crossings/rhotank_crossings.toml (one ``signoff sim`` a bench and corner) and
-writes build/crossings/summary.md.
+start-up with mismatch, and the frequency settling after enable. Each case is
+a set of rows in crossings/rhotank_crossings.toml with the specification's
+limits, on the shortest bench that shows the row. CI does not run them. A case
+that missed a row and was mended is kept as a row of the sign-off (Misses
+mended).
 
-The run recorded here was made on the working tree whose circuits and
-benches are those of commit 5eda7c6 (the start-up boost and the centred
-buffer of Design failures), six simulations at a time on an eight-core
-machine: 68 runs, 7,838 CPU-s of signoff sim and 1,400 s of wall time. A
-window that a bench refused as still drifting or unsettled was run again on
-the bench's longer record (osc_long, 60 ns, or startup_long, 125 ns after
-enable). Start-up records use 4 ps steps, as the startup bench does.
+Running the crossings
+---------------------
+
+You run every case with ``make crossings``, which calls ``signoff run -j
+$(WORKERS) crossings/rhotank_crossings.toml``. WORKERS defaults to the number
+of cores (``nproc``), and ``make crossings WORKERS=2`` runs two simulations at
+a time. signoff judges the configuration as any other. It simulates each row
+at the corners that the row names, with 10 mismatch samples where the row has
+samples, and writes its report to build/signoff/rhotank_crossings/. Only a
+last line of SIGNOFF PASS means that every row was met. As in the sign-off,
+the bias and the buffers are schematics, so signoff prints the rows as met on
+the schematic.
+
+The configuration keeps its own corners and does not include the locked
+limits. A locked row without corners would then run at every crossing corner,
+and the five locked corners would be defined twice. The limits are copied into
+the rows instead, and every row names its corners.
+
+At a corner where a bench's short window is refused as still drifting, the row
+takes the bench's longer record from the start. The osc bench refused its
+window at slow_cold_bcs in the earlier run, so the swing at that corner comes
+from osc_long, which keeps the 11 ns window of osc but places it from 49 to
+60 ns. startup_long records 125 ns after enable for a start-up that the
+startup bench refuses as unsettled, and no row needs it now.
+
+To run one case while you work, give ``signoff sim`` its bench and corner, for
+example ``signoff sim crossings/rhotank_crossings.toml osc --corner sf_low_cold
+-j 2``, with ``--samples 2`` for a quick look at a duty case. Note that
+``--corner`` replaces the corners of every row on that bench, so the rows of
+the other cases on the same bench are printed at that corner too.
 
 Corners
 -------
@@ -53,8 +75,106 @@ Corners
      - 27 C
      - wcs and bcs, bcs and wcs
 
+Rows
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 32 12
+
+   * - Row
+     - Bench and figure
+     - Corners
+     - Samples
+   * - duty_min_skewed, duty_max_skewed
+     - duty, duty_min_pct and duty_max_pct (45 to 55%)
+     - sf and fs, low or high, cold or hot
+     - 10
+   * - output_swing_skewed
+     - osc, swing_pct (at least 90%)
+     - sf and fs, low or high, cold or hot
+     -
+   * - startup_skewed
+     - startup, startup_ns (at most 50 ns)
+     - sf and fs, low or high, cold or hot
+     -
+   * - duty_min_low_supply, duty_max_low_supply
+     - duty, duty_min_pct and duty_max_pct
+     - slow_cold, slow_cold_bcs, freq_low, fast_hot_low_bcs
+     - 10
+   * - output_swing_low_supply
+     - osc, swing_pct
+     - slow_cold, freq_low, fast_hot_low_bcs
+     -
+   * - output_swing_low_supply_long
+     - osc_long, swing_pct
+     - slow_cold_bcs
+     -
+   * - startup_low_supply
+     - startup, startup_ns
+     - slow_cold, slow_cold_bcs, freq_low, fast_hot_low_bcs
+     -
+   * - output_swing_passives
+     - osc, swing_pct
+     - tt, ss and ff with opposite passives
+     -
+   * - coverage_low_passives
+     - coverage, freq_low_ghz (at most 2.38 GHz)
+     - tt, ss and ff with opposite passives
+     -
+   * - coverage_high_passives
+     - coverage, freq_high_ghz (at least 2.50 GHz)
+     - tt, ss and ff with opposite passives
+     -
+   * - startup_passives
+     - startup, startup_ns
+     - tt, ss and ff with opposite passives
+     -
+   * - startup_first_enable, startup_second_enable
+     - startup_again, first_startup_ns and startup_ns (at most 50 ns)
+     - the five locked corners
+     -
+   * - startup_iref_45, startup_iref_40
+     - startup_iref, startup_iref45_ns and startup_iref40_ns (at most 50 ns)
+     - slow_cold, freq_low
+     -
+   * - startup_mismatch
+     - startup, startup_ns
+     - freq_low
+     - 10
+   * - frequency_settling
+     - settling, freq_settle_ns (at most 500 ns)
+     - the five locked corners
+     -
+
+Rows on the same bench at the same corner share its simulations, so the duty
+rows of a case cost one set of samples.
+
 Results
 -------
+
+The results of the first ``make crossings`` on this configuration will be
+quoted here, with the run that made them, as the table that signoff writes to
+build/signoff/rhotank_crossings/spec/table.md. That table has a line for each
+row, named by the row's description, with its limit, its worst value and the
+corner or sample where it was found, the least and greatest values over its
+corners and samples, and its status. report.json in the same folder holds the
+verdict and every value. Until then the results are those of the earlier run
+below.
+
+Earlier run of the old runner (commit 5eda7c6)
+----------------------------------------------
+
+The results below come from the old runner, which called ``signoff sim`` once
+for each bench and corner and compared the figures with its own copy of the
+limits. It ran on the working tree whose circuits and benches are those of
+commit 5eda7c6 (the start-up boost and the centred buffer of Design failures),
+six simulations at a time on an eight-core machine: 68 runs, 7,838 CPU-s of
+signoff sim and 1,400 s of wall time. A window that a bench refused as still
+drifting or unsettled was run again on the bench's longer record. Start-up
+records use 4 ps steps, as the startup bench does. The new configuration runs
+the same cases, less the refused osc window, so a whole run should cost about
+the same CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +246,9 @@ Results
 The osc bench refused its window at slow_cold_bcs, where the period still
 drifted 0.0112% between its halves (0.01% allowed), so that corner's swing and
 frequency (2.5374 GHz at band 8) come from osc_long. The refused run still
-counts as failed, so the runner exited with 1.
+counted as failed, so the runner exited with 1. The settling bench of that run
+took its final frequency from the end of its own record, and there was no
+settling row yet.
 
 Misses mended
 -------------

@@ -224,8 +224,10 @@ supply and disabled currents (current bench). `make check` runs the sign-off
 of the macro, `make layout` draws the core (build/gds/vco_core.gds) and makes
 its reduced extracted netlist, `make plot` redraws doc/vco_core_layout.png,
 `make plots RUN="run N"` redraws the datasheet curves from the last sign-off
-run (it installs matplotlib), and `make crossings WORKERS=6` runs the crossing
-cases of the Crossings record, which CI does not run. `.ci/run` does what CI does: it builds everything, runs the
+run (it installs matplotlib), and `make crossings` runs the crossing cases of
+the Crossings record, which CI does not run, with
+`signoff run -j $(nproc) crossings/rhotank_crossings.toml` (`WORKERS=2` runs
+two simulations at a time). `.ci/run` does what CI does: it builds everything, runs the
 tests, measures the two layout rules of layout/rules.py on the core, and runs
 `signoff run` on signoff/rhotank.toml and signoff/vco_core.toml. Open items are
 listed in `signoff/pending`.
@@ -238,7 +240,7 @@ listed in `signoff/pending`.
 | spice/ | vco_core (the drawn cell), the inductor model, the rhotank macro |
 | layout/ | the Magic script of the core, its resistor-marker fix, the netlist reduction, the layout-rule script and the layout picture script |
 | bench/ | testbenches of the macro and of the core; bench/blocks holds block benches, bench/loads the TSPC divider |
-| crossings/ | the crossing configuration, decks and runner, outside CI |
+| crossings/ | the crossing configuration and its decks, outside CI |
 | rhotank/ | measurement code used by the benches, and the model |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | measurement, model, layout-rule and reduction tests, and planted faults |
