@@ -9,7 +9,7 @@ set wr_vecnames
 save v(ind_p) v(ind_n)
 
 * Highest code at the lowest tuning voltage
-tran 2p 21n 10n 2p
+tran 2p 23n 12n 2p
 wrdata core_high.txt v(ind_p) v(ind_n)
 .endc
 .end

@@ -9,14 +9,14 @@ set wr_vecnames
 save v(ind_p) v(ind_n)
 
 * Lowest code at the highest tuning voltage
-tran 2p 21n 10n 2p
+tran 2p 23n 12n 2p
 wrdata coverage_low.txt v(ind_p) v(ind_n)
 
 * Highest code at the lowest tuning voltage
 alterparam band=15
 alterparam vtune_v=0.2
 reset
-tran 2p 21n 10n 2p
+tran 2p 23n 12n 2p
 wrdata coverage_high.txt v(ind_p) v(ind_n)
 .endc
 .end

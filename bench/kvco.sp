@@ -15,7 +15,7 @@ foreach code 4 0 7
   foreach tune 0.2 0.4 0.6 0.8 1.0
     alterparam vtune_v=$tune
     reset
-    tran 2p 21n 10n 2p
+    tran 2p 23n 12n 2p
     wrdata kvco_bias{$code}_tune{$tune}.txt v(ind_p) v(ind_n)
     destroy all
   end

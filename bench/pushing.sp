@@ -21,12 +21,12 @@ end
 
 alterparam vdd=$&supply_low
 reset
-tran 2p 21n 10n 2p
+tran 2p 23n 12n 2p
 wrdata pushing_low.txt v(ind_p) v(ind_n) v(vdd)
 
 alterparam vdd=$&supply_high
 reset
-tran 2p 21n 10n 2p
+tran 2p 23n 12n 2p
 wrdata pushing_high.txt v(ind_p) v(ind_n) v(vdd)
 .endc
 .end

@@ -9,8 +9,9 @@ set wr_vecnames
 save v(ind_p) v(ind_n)
 
 * Enable at 5 ns and record 600 ns after it
-* The frequency approaches its final value with the 100 ns time constant of
-* the tune line, and 400 ns still left 0.6 MHz to go at tt.
+* The frequency approaches its final value as vvar recovers from the charge
+* that the tank's common-mode step puts on the varactor gates. The vvar
+* filter bypass opens 370 to 560 ns after enable, inside the record.
 tran 2p 605n 0 4p
 wrdata settling.txt v(ind_p) v(ind_n)
 .endc

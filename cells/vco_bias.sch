@@ -22,11 +22,12 @@ only the charging current at enable
 and has no DC drop} 1740 -950 0 0 0.2 0.2 {}
 T {Diode-connects the trickle
 device while disabled} 1740 -770 0 0 0.2 0.2 {}
-T {Dummy diode for en = 0} 2600 -1140 0 0 0.35 0.35 {}
+T {Dummy diode and vvar hold for en = 0} 2600 -1140 0 0 0.35 0.35 {}
 T {Same switch pair as the
 reference diode} 2640 -950 0 0 0.2 0.2 {}
-T {Eleven unit fingers hold the pin at
-the code 4 vbn while disabled} 3040 -770 0 0 0.2 0.2 {}
+T {Level diode of the hold, at the current
+density of MNL. It holds the pin near the
+running vbn while disabled} 3040 -770 0 0 0.2 0.2 {}
 T {Copy of the reference at a quarter, same switched groups} 0 -640 0 0 0.35 0.35 {}
 T {One unit stands for each half of
 the 8-unit base. A quarter-scale copy
@@ -47,11 +48,13 @@ L = 2u for output resistance with
 the copy down and sets vvar's level
 within 5 mV of the 36-unit copy at
 tt and freq_low} 40 50 0 0 0.2 0.2 {}
-T {Six fingers feed the level
+T {Fourteen fingers feed the level
 and the replica} 440 50 0 0 0.2 0.2 {}
-T {One unit sets the
-replica current} 840 50 0 0 0.2 0.2 {}
-T {Level diode. At 6 uA in 2.3u/8u its VGS
+T {Four units set the replica current.
+At 5 uA the output is near 15 kohm, so
+vraw recovers within the bypass window} 840 50 0 0 0.2 0.2 {}
+T {Level diode, two 2.3u/8u fingers at 6 uA each,
+which halves the level's impedance. Its VGS
 follows the replica offset from V_mid
 over ss cold, tt and ff hot. It sits 25 mV
 lower than 2u/8u, because the drawn
@@ -61,12 +64,10 @@ moved vc from 0.53 to 0.66 V over the
 resistor corners} 1240 50 0 0 0.2 0.2 {}
 T {Replica of the varactor, L = 0.5u
 and 2u fingers with source and well
-on the level. Three fingers at 0.4 uA
+on the level. Twelve fingers at 0.4 uA
 each sit near the C-V midpoint} 1740 50 0 0 0.2 0.2 {}
 T {Sink pair in weak inversion, saturated
 down to the 0.14 V of vvar at ss cold} 2240 50 0 0 0.2 0.2 {}
-T {1 pF bypass, the varactor
-gate resistors return here} 3040 50 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -1400 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -400 -1360 0 0 {name=p_vss lab=vss}
 C {devices/ipin.sym} -400 -1320 0 0 {name=p_iref lab=iref}
@@ -328,10 +329,10 @@ C {devices/lab_pin.sym} 2720 -850 0 1 {name=l81 sig_type=std_logic lab=dg}
 C {devices/lab_pin.sym} 2720 -790 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 -820 0 0 {name=l83 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2720 -820 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -820 0 0 {name=MDM
-l=0.13u
-w=2.97u
-ng=11
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -820 0 0 {name=MHL
+l=8u
+w=15.5u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -450,8 +451,8 @@ C {devices/lab_pin.sym} 80 0 0 0 {name=l123 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l124 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPL
 l=2u
-w=12u
-ng=6
+w=28u
+ng=14
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -462,8 +463,8 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l127 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l128 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPS
 l=2u
-w=2u
-ng=1
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -474,8 +475,8 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l131 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MNL
 l=8u
-w=2.3u
-ng=1
+w=4.6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -486,20 +487,20 @@ C {devices/lab_pin.sym} 1280 0 0 0 {name=l135 sig_type=std_logic lab=lvl}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPR
 l=0.5u
-w=6u
-ng=3
+w=24u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l137 sig_type=std_logic lab=lvl}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l138 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l139 sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l138 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l139 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l140 sig_type=std_logic lab=lvl}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MNK
 l=1u
-w=2u
-ng=1
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -510,24 +511,16 @@ C {devices/lab_pin.sym} 2280 0 0 0 {name=l143 sig_type=std_logic lab=sg}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MNS
 l=1u
-w=2u
-ng=1
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -30 0 1 {name=l145 sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 2720 -30 0 1 {name=l145 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l146 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l147 sig_type=std_logic lab=sg}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=CV
-model=cap_cmim
-w=25.8u
-l=25.8u
-m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 3100 -30 0 1 {name=l149 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 3100 30 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {Disabled trickle} 1700 -640 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -540 0 0 {name=MTRK l=0.13u w=1.08u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l_MTRK_t lab=trk}
@@ -575,3 +568,55 @@ C {devices/lab_pin.sym} 3420 -1370 0 1 {name=l_MBR_b lab=vss}
 C {devices/lab_pin.sym} 3420 -1400 0 1 {name=l_MBR_w lab=vss}
 T {common source switch of the switched groups of
 the reference and of its copy; 32u adds under 0.3 mV at code 0} 3460 -1410 0 0 0.2 0.2 {}
+T {vvar filter} 3400 -140 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} 3500 0 0 0 {name=RF w=0.5e-6 l=3800e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 -30 0 0 {name=l_RF_t lab=vraw}
+C {devices/lab_pin.sym} 3500 30 0 0 {name=l_RF_b lab=vvar}
+T {2 Mohm. Far above the pole its own noise
+falls as 1/(sqrt(R) C), so R is large} 3540 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=CF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 -30 0 0 {name=l_CF_t lab=vvar}
+C {devices/lab_pin.sym} 3900 30 0 0 {name=l_CF_b lab=vss}
+T {2 pF, a 4 us pole. The varactor gate
+resistors return here} 3940 -10 0 0 0.2 0.2 {}
+T {vvar hold while disabled} 0 260 0 0 0.35 0.35 {}
+T {The reference current itself runs the hold, through MHL,
+a copy of the replica and its sink, so the hold adds nothing
+to the disabled current. dg falls to vss at enable and stops it} 40 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=MHR l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 490 0 1 {name=l_MHR_t lab=dg}
+C {devices/lab_pin.sym} 80 520 0 0 {name=l_MHR_g lab=vraw}
+C {devices/lab_pin.sym} 120 550 0 1 {name=l_MHR_b lab=vraw}
+C {devices/lab_pin.sym} 120 520 0 1 {name=l_MHR_w lab=dg}
+T {Copy of MPR} 100 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 520 0 0 {name=MHN l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 490 0 1 {name=l_MHN_t lab=vraw}
+C {devices/lab_pin.sym} 2080 520 0 0 {name=l_MHN_g lab=dg}
+C {devices/lab_pin.sym} 2120 550 0 1 {name=l_MHN_b lab=vss}
+C {devices/lab_pin.sym} 2120 520 0 1 {name=l_MHN_w lab=vss}
+T {Sink, a mirror of MHL at a ninth} 1700 620 0 0 0.2 0.2 {}
+T {Filter bypass after enable} 2600 260 0 0 0.35 0.35 {}
+T {The tank common mode falls about 0.3 V at enable and couples through
+the varactor coupling capacitors into vvar. RF is shorted until dly2
+has fallen below about vvar + Vth, 370 to 560 ns after enable, so
+the generator takes that charge instead of the 4 us filter} 2640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 520 0 0 {name=MBYP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 490 0 1 {name=l_MBYP_t lab=vdd}
+C {devices/lab_pin.sym} 2680 520 0 0 {name=l_MBYP_g lab=en}
+C {devices/lab_pin.sym} 2720 550 0 1 {name=l_MBYP_b lab=dly2}
+C {devices/lab_pin.sym} 2720 520 0 1 {name=l_MBYP_w lab=vdd}
+T {Recharges dly2 while disabled} 2700 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3100 520 0 0 {name=RBY w=0.5e-6 l=870e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 490 0 0 {name=l_RBY_t lab=dly2}
+C {devices/lab_pin.sym} 3100 550 0 0 {name=l_RBY_b lab=enb}
+T {460 kohm} 3140 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 520 0 0 {name=CBY model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 490 0 0 {name=l_CBY_t lab=dly2}
+C {devices/lab_pin.sym} 3500 550 0 0 {name=l_CBY_b lab=vss}
+T {2 pF} 3540 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 520 0 0 {name=MBY l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3920 490 0 1 {name=l_MBY_t lab=vraw}
+C {devices/lab_pin.sym} 3880 520 0 0 {name=l_MBY_g lab=dly2}
+C {devices/lab_pin.sym} 3920 550 0 1 {name=l_MBY_b lab=vvar}
+C {devices/lab_pin.sym} 3920 520 0 1 {name=l_MBY_w lab=vss}
+T {Bypass switch across RF} 3900 620 0 0 0.2 0.2 {}

@@ -6,7 +6,8 @@ working concrete cases through it at the worst corner. A second review of the
 plan added cases 13 to 16. A review of the first landing and of the changed
 plan, by reading its netlists and waveforms, added cases 17 to 27 (its own
 cases 13 to 23, in the same order). A review of the model, held before it
-landed, added cases 28 to 34. The table keeps each finding, what was done about
+landed, added cases 28 to 34, the review of the start-up boost cases 35 and
+36, and the review of the second landing cases 37 to 46. The table keeps each finding, what was done about
 it and the bench row or run that covers it. Rows named as ``bench.figure`` are
 rows of the sign-off configuration; a finding whose part is not built yet
 names the pending entry that brings it.
@@ -385,3 +386,100 @@ shorter boost or none, which only slows that start-up to its unboosted time.
      - With the shorter boost the swing is within 2% of its final value by
        35 to 41 ns at freq_low and slow_cold, so the record keeps its length.
      - startup rows; the plateau figures in Design failures
+
+Review of the second landing
+----------------------------
+
+The landing with the drawn core, the model and the datasheet was reviewed by
+reading its netlists, layout picture, curves and crossings record, by a
+clean-clone CI run, and by transistor runs beyond the benches. The plan
+beyond the specification (quiet bias, drawn bias and buffers, band-select
+search) was then read by one more reviewer who had no part in it. The cases
+below keep that review's order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 37
+     - CI took 49 min 42 s on eight cores against its 30 minute aim, because
+       signoff ran two simulations at a time.
+     - serious
+     - signoff runs on every core (``-j $(nproc)``). Wall and CPU time are
+       recorded, and CPU time is not a gate.
+     - the clean-clone CI run recorded in the README
+   * - 38
+     - The crossing runner held a table of the specification's limits,
+       parsed what signoff printed and judged the figures itself.
+     - serious
+     - The crossings have a configuration of their own, outside signoff/,
+       whose rows carry the specification's limits. ``make crossings`` runs
+       ``signoff run`` on it, and the runner is gone.
+     - ``make crossings`` and the Crossings record, which quotes signoff's
+       table
+   * - 39
+     - Phase noise at fast_hot was -103.5 dBc/Hz, 97% of it low-frequency
+       noise. vvar carried 61 to 88 nV/rtHz at 1 MHz straight to both
+       varactor gates.
+     - serious
+     - vvar is filtered by 2 Mohm and 2 pF, held while disabled and
+       bypassed after enable. The common-mode sensitivity is measured by
+       injection, and the model prints its budget per path.
+     - phase_noise_stretch row at every corner (``model.pn_path_*``
+       figures)
+   * - 40
+     - core_coverage_high is met on the extracted core but stays open while
+       vco_bias and vco_buffer are schematics.
+     - moderate
+     - Both blocks get their own configurations of kind analog with their
+       locked rows, run on the schematics until they are drawn.
+     - signoff/vco_bias.toml and signoff/vco_buffer.toml; the pending rows
+       of the three configurations
+   * - 41
+     - A filter on vbn holds the start-up timer's code 7 level for about
+       1 us, beyond the start-up record.
+     - serious
+     - vbn is not filtered. The mirror path stays above its budget, with
+       three attempts in Design failures (Mirror path above its budget).
+     - bias_startup row (``bias.settle_ns``) at three corners; startup rows
+   * - 42
+     - A vvar filter bypassed only during the 20 ns timer leaves the
+       frequency several MHz off for microseconds after enable.
+     - serious
+     - The hold keeps vvar within 12 mV of its running level while disabled,
+       from the reference current alone, and the filter bypass stays closed
+       until 370 to 560 ns after enable. The frequency settling is an own
+       row.
+     - frequency_settling row (500 ns at freq_low) and its crossings at the
+       locked corners; disabled_current row
+   * - 43
+     - The tune line and the two gate resistors alone reach -118 to
+       -121 dBc/Hz at fast_hot, so the stretch margin was 1.7 dB.
+     - moderate
+     - Tune line, gate resistors and vvar are budgeted apart. The gate
+       resistors were not lowered, because their path reads -126 to
+       -130 dBc/Hz.
+     - ``model.pn_path_tune_line_dbc_hz``, ``pn_path_gate_resistors_dbc_hz``
+       and ``pn_path_vvar_dbc_hz`` at every corner
+   * - 44
+     - A 32-period window at a 32 MHz reference gives 8 MHz per count, which
+       can pick a code whose range misses the target.
+     - serious
+     - The band-select search keeps its decision error within half the
+       least overlap.
+     - not built yet (``band_select`` in signoff/pending)
+   * - 45
+     - The plan ran the closed loop of the search only outside CI.
+     - serious
+     - A short-window closed loop at every corner in CI.
+     - not built yet (``band_select`` in signoff/pending)
+   * - 46
+     - A prescaler on out_p draws about 24 uA and loads out_p unlike out_n.
+     - moderate
+     - The count clock comes from the synthesizer's divider through a pin.
+     - not built yet (``band_select`` in signoff/pending)

@@ -504,3 +504,175 @@ windows were not shortened in the same way: the osc bench with 19 ns windows
 (``signoff sim`` at the five corners on the working tree) read a period drift
 of 0.0096% at slow_cold, against the 0.01% that the measurement allows, so
 they stay at 21 ns.
+
+Quiet bias
+----------
+
+The phase-noise estimate of run 10 was -103.5 dBc/Hz at fast_hot, against
+-108 dBc/Hz for the stretch row, and 97% of it was low-frequency noise turned
+into frequency noise. The model's own .noise records of that run put about
+88 nV/rtHz at 1 MHz on vvar, which drives both varactor gates as vtune does,
+and the pair's common mode was weighted by a sensitivity of 213 MHz/V taken
+from a bias-code step. The entries below record what failed while the bias
+was made quieter. Figures come from ``signoff sim`` on the working tree,
+one bench at one corner.
+
+Common-mode sensitivity from a bias-code step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias-code step moves the amplitude as well as the common mode, so it
+overstated the common-mode path. The model now injects 25 uA of common-mode
+current into the tank either way in two transistor transients and takes the
+frequency change over the common-mode change: 87.5 MHz/V at fast_hot against
+213 MHz/V from the code step, 7.7 dB lower, as the model review had estimated.
+58 to 102 MHz/V over the five corners.
+
+vvar filter pulled down at enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 1 Mohm rppd with 3 pF behind the generator (a 3 us pole) brought the vvar
+path to -126.4 dBc/Hz at fast_hot, but the frequency at freq_low, band 0 and
+bias code 0 was still 5.9 MHz off 600 ns after enable. The tank common mode
+falls about 0.3 V at enable, from its disabled rest near 0.87 V, and the
+varactor coupling capacitors carry that step onto the gates, whose charge
+then flows into the filter capacitor: vvar fell 60 mV within 30 ns and
+recovered with the filter's time constant. A switch across the filter
+resistor now stays closed while disabled and until a 460 kohm, 2 pF timer on
+enb has run down, 370 to 560 ns after enable, so the generator takes that
+charge. The generator was too slow for that at first, because its output
+impedance is the replica's 1/gm in series with the level diode's, and vvar
+recovered with about 250 ns. The replica and its sink now run at 5 uA instead
+of 1.25 uA, the level diode carries twice its current in two fingers, the 1 pF
+on the raw level was dropped and the filter is 2 Mohm with 2 pF. vvar then
+recovers to within 1 mV by 400 ns in vco_bias alone, and the settling bench
+reads 187.7 ns at freq_low, 164.3 ns at fast_hot and 140.8 ns at tt. The two
+stages cost 14 uA of supply current (1.2126 mA at tt).
+
+A 1.2 us record of the same start-up at freq_low, outside CI, stays within
+0.01 MHz of its final frequency from 600 ns to its end, with vvar within
+0.2 mV, so nothing slower than the settling record follows it.
+
+Filter charged by the kick of the steady-state benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The steady-state benches start from the enabled operating point, where the
+bypass is open, and the tank common mode then moves from its operating
+point to its running level within a few nanoseconds of the kick (67 mV at
+fast_hot, 25 mV at freq_low). That puts charge on the filter as the enable
+step does, so vvar reads 9 mV low at fast_hot and 1.4 mV low at freq_low for
+the rest of the record. These benches therefore read the frequency up to
+about 0.5 MHz from the fully settled one at fast_hot. Every row that they
+hold has a margin of several MHz or percent, so the bias is stated here and
+not corrected. The settling bench starts from the disabled state and is not
+affected.
+
+Frequency reference with another time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first settling post took its final frequency from a second transient
+from the enabled operating point with 2 ps steps, while the start-up record
+uses 4 ps. At freq_low the 4 ps record reads 1.5 MHz below the 2 ps one, so
+every record looked unsettled by about that much. The post now takes the
+final value from the record itself and refuses a record whose last 50 ns
+still drift by more than 0.1 MHz.
+
+vvar hold while disabled
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter must not start from zero at enable, so a hold keeps vvar near its
+running level while en is 0. The first hold was a scaled copy of the
+generator fed by a stack of four reference units from the dummy diode, at
+2 uA. Its level diode was 0.31 um wide and its reference current followed
+the stack rather than the quarter copy, so it sat 13 to 125 mV below the
+running vvar over the five corners, most at the hot corners, and added
+2 uA to the disabled current. The dummy diode itself is now the hold's level
+diode (MHL, 8 um long like MNL), and the reference current runs a copy of the
+replica and a sink mirrored from MHL, so the hold draws nothing from vdd.
+After MHL was set to 15.5 um it lies within -6.8 to +11.6 mV of the running
+vvar, which the bypass window removes. The disabled current is 5.35 uA at
+tt.
+
+Mirror path above its budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With vvar filtered, the phase-noise estimate is -112.8 dBc/Hz at fast_hot,
+but the bias mirror through vbn gives -120.1 dBc/Hz at freq_high and
+-120.2 dBc/Hz at fast_hot against the -122 dBc/Hz of the plan's budget. Its
+noise is the flicker noise of the 0.27/0.13 um reference units (MD with
+24% of the common-mode noise at fast_hot, MG2 and MG1 with 9%). Three ways
+were tried or worked out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Reference and copy units at 0.54/0.26 um, four times the area, MN
+       unchanged
+     - vbn fell from 0.603 to 0.461 V at tt at the same current, because the
+       short units carry a higher threshold, and the supply current fell
+       from 1.213 to 0.856 mA. Restoring the ratio needs narrower units,
+       which gives back most of the area. Reverted.
+   * - An RC filter on vbn
+     - The resistor's own thermal noise is about that of the diode at 1 MHz
+       (20 nV/rtHz for 20 kohm against about 16 nV/rtHz), so 3 dB needs a pole
+       near 0.3 MHz (100 kohm with 6 pF). Its bypass would have to stay
+       closed well past the start-up record, as the plan warns. Not built.
+   * - MN and the units together at L = 0.26 um, on the schematic core
+     - See the figures below.
+
+The third, on a copy with the schematic core (``signoff sim --schematic``):
+MN at 57.6/0.26 um with the units at 0.54/0.26 um raised the mirror ratio,
+so the supply current rose to 1.267 mA at tt, and the disabled current to
+103 uA because the trickle diode no longer matches MN. The mirror path read
+-116.2 dBc/Hz at freq_high, worse, since the core current and the swing grew
+with the ratio. A fair trial needs a new ratio, a new trickle and the core
+redrawn, so none of the three was kept. The path stays above its budget, at
+-120.1 dBc/Hz worst, while the phase_noise_stretch row is met with 4.8 dB.
+
+Start-up slower with vvar held
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the hold and the filter, start-up at freq_low, band 0 and bias code 0
+takes 28.5 ns instead of 25.7 ns, and 45.0 ns instead of 34.3 ns with the
+reference current 20% low (both figures from ``signoff sim`` at freq_low on
+the old and the new bias). Two things differ at enable: the varactors now
+start at their running gate bias instead of at 0 V, and the iref pin rests on
+the hold's level diode at 0.574 V instead of 0.505 V. Which of the two costs
+the time was not separated. Every start-up row is still met, the 20% low
+reference with 10% to spare.
+
+Supply pushing split by cause
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model now splits pushing among its causes at each corner. At fast_hot it
+reads -37.3 MHz/V on the transistors, of which vvar explains +5.8 MHz/V, the
+tank common mode through the junction capacitances -1.4 MHz/V and the
+varactor's describing function -0.5 MHz/V. The remaining -41.1 MHz/V
+follows the swing (1.17 V of differential amplitude per volt of supply) through
+the pair's own nonlinear capacitances, which the model does not carry. The
+tank is voltage-limited, so the swing follows vdd. Three attempts were made
+at that largest part with the pushing bench at freq_high, the worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - pushing_mhz_v at freq_high
+     - Other figures
+   * - Bias code 0 instead of 4 (27% less core current), extracted core
+     - 46.1, against 52.1 at code 4
+     - 55.6 at code 7. Current alone does not take the tank out of voltage
+       limiting.
+   * - 50 ohm rppd (10/1.9 um) in MP's source, schematic core
+     - 24.3, against 72.4 on the same schematic core without it
+     - 13.2 at tt, supply current 1.106 mA, start-up 37.0 ns at freq_low
+   * - 100 ohm rppd (10/3.8 um) in MP's source, schematic core
+     - 13.5
+     - 4.3 at tt, supply current 1.045 mA, no steady swing at freq_low
+       within the 66 ns start-up record (0.13 V peak-to-peak)
+
+Source degeneration works on the swing, but it changes the drawn core and
+costs start-up margin at freq_low, so it was not landed. The pushing stretch
+row stays unmet with 51.1 MHz/V at freq_high as its best figure on the
+landed design.

@@ -19,6 +19,9 @@ DUTY_DRIFT_PCT = 0.5
 KVCO_TUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
 KVCO_BIAS = (4, 0, 7)
 IREF_UA = (45, 40)
+SETTLING_BAND = 1e6
+SETTLING_STILL = 50e-9
+SETTLING_DRIFT = 0.1e6
 
 # Terminal nets of every sg13_lv device whose nodes can leave the rails.
 # Devices with all terminals between vss and vdd cannot exceed vdd, which is
@@ -176,6 +179,52 @@ def startup_iref(arguments):
         raise MeasureError(f"no start-up figure at iref {', '.join(map(str, failures))} uA")
 
 
+def settling(arguments):
+    """Time from enable until every cycle stays within SETTLING_BAND of the final frequency.
+
+    The frequency of each cycle comes from successive rising zero crossings of
+    the differential, and the final value is the mean of the last
+    FREQUENCY_CYCLES. The record is refused unless every cycle of its last
+    SETTLING_STILL lies in the band, and unless the two halves of that
+    stretch agree within SETTLING_DRIFT, so that a final value which still
+    creeps is not taken.
+    """
+    time, differential = tank("settling.txt")
+    final = measure.frequency(time, differential, level=0.0, cycles=FREQUENCY_CYCLES)
+
+    # Take the frequency of every cycle after enable
+    edges = measure.crossings(time, differential, 0.0, "rise")
+    edges = edges[edges >= arguments.enable]
+    if len(edges) < FREQUENCY_CYCLES + 1:
+        raise MeasureError(f"{len(edges)} rising crossings after enable, "
+                           f"{FREQUENCY_CYCLES + 1} needed")
+    starts, ends = edges[:-1], edges[1:]
+    deviation = 1.0 / (ends - starts) - final
+
+    # Refuse a record whose last stretch is outside the band or still drifts
+    still = starts >= time[-1] - SETTLING_STILL
+    if np.count_nonzero(still) < 2:
+        raise MeasureError(f"fewer than two whole cycles in the last {SETTLING_STILL * 1e9:g} ns")
+    tail = float(np.max(np.abs(deviation[still])))
+    if tail > SETTLING_BAND:
+        raise MeasureError(
+            f"frequency not settled: {tail / 1e6:.3f} MHz from its final value within "
+            f"the last {SETTLING_STILL * 1e9:g} ns, against {SETTLING_BAND / 1e6:g} MHz")
+    early, late = np.array_split(deviation[still], 2)
+    drift = float(abs(late.mean() - early.mean()))
+    if drift > SETTLING_DRIFT:
+        raise MeasureError(
+            f"frequency still drifts: {drift / 1e6:.3f} MHz between the halves of the "
+            f"last {SETTLING_STILL * 1e9:g} ns, against {SETTLING_DRIFT / 1e6:g} MHz")
+
+    # Find the end of the last cycle outside the band
+    outside = np.flatnonzero(np.abs(deviation) > SETTLING_BAND)
+    settled = ends[outside[-1]] if outside.size else starts[0]
+    emit("final_freq_ghz", final / 1e9)
+    emit("tail_drift_mhz", drift / 1e6)
+    emit("freq_settle_ns", (settled - arguments.enable) * 1e9)
+
+
 def average_current(data, cycles, names=("i(vdd)",)):
     """Supply current in amperes, averaged over whole tank periods.
 
@@ -271,7 +320,7 @@ def stress(arguments):
 
 BENCHES = {
     "osc": osc, "coverage": coverage, "core": core, "kvco": kvco, "startup": startup,
-    "startup_iref": startup_iref, "current": current, "duty": duty, "pushing": pushing, "stress": stress,
+    "startup_iref": startup_iref, "settling": settling, "current": current, "duty": duty, "pushing": pushing, "stress": stress,
 }
 
 
@@ -279,7 +328,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rhotank.benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--enable", type=float, default=5e-9,
-                        help="enable edge in seconds (startup, startup_iref)")
+                        help="enable edge in seconds (startup, startup_iref, settling)")
     arguments = parser.parse_args(argv)
     return measure.exit_status(BENCHES[arguments.bench], arguments)
 

@@ -19,7 +19,8 @@ TUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
 CENTRE_BAND = 8
 CENTRE_BIAS = 4
 CENTRE_TUNE = 0.6
-NEXT_BIAS = 5
+# Common-mode current into the tank, half at each pin, either way
+COMMON_CURRENT = 25e-6
 COVERAGE_ENDS = {"low": (0, 1.0), "high": (15, 0.2)}
 COVERAGE_LIMITS = {"low": 2.38e9, "high": 2.50e9}
 SUPPLY_RANGE = (1.08, 1.32)
@@ -39,8 +40,22 @@ VARACTOR = "sg13_lv_pmos w=24u l=0.5u ng=12"
 VARACTOR_COUPLING = "cap_cmim w=16u l=16u"
 
 # Devices of vco_bias that make vvar; the rest is the pair's bias mirror
-VVAR_GENERATOR = ("xmc", "xmpm", "xmpl", "xmps", "xmnl", "xmpr", "xmnk", "xmns", "xcv")
+VVAR_GENERATOR = ("xmc", "xmpm", "xmpl", "xmps", "xmnl", "xmpr", "xmnk", "xmns", "xcv",
+                  "xrf", "xcf", "xmh", "xmby", "xrby", "xcby")
 NOISE_GROUPS = ("inductor", "varactor", "switches", "pair", "bias", "buffers", "bench")
+
+# Paths of the phase-noise budget: (name, term, device test)
+# The drive term is noise on the varactor gates against vtune, the common
+# term noise on the tank common mode, and the white term noise at the carrier.
+NOISE_PATHS = (
+    ("tune_line", "drive", lambda name, group: name == "rtune"),
+    ("gate_resistors", "drive",
+     lambda name, group: group == "varactor" and ".xcore." in name and name.split(".")[-1].startswith("nr")),
+    ("vvar", "drive", lambda name, group: ".xbias." in name),
+    ("pair_common_mode", "common", lambda name, group: group == "pair"),
+    ("bias_common_mode", "common", lambda name, group: ".xbias." in name),
+    ("white", "white", lambda name, group: True),
+)
 
 
 # Tank equations
@@ -521,25 +536,34 @@ def devices(corner):
             "cv": (VARACTOR_SWEEP.astype(float), capacitance)}
 
 
-def transients(corner):
-    """Transistor transients at the centre codes and at the next bias code."""
-    body = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "save v(ind_p) v(ind_n) i(vdd)",
-            "tran 2p 21n 10n 2p",
-            f"wrdata model_bias{CENTRE_BIAS}.txt v(ind_p) v(ind_n) i(vdd)",
-            f"alterparam bias={NEXT_BIAS}", "reset",
-            "tran 2p 21n 10n 2p",
-            f"wrdata model_bias{NEXT_BIAS}.txt v(ind_p) v(ind_n) i(vdd)",
-            ".endc"]
+def transients(corner, supply):
+    """Transistor transients at the centre codes.
+
+    One runs as the corner has it, two with a common-mode current into the
+    tank either way, and one at the second pushing supply.
+    """
+    records = [("centre", 0.0, corner.vdd), ("common_up", COMMON_CURRENT, corner.vdd),
+               ("common_down", -COMMON_CURRENT, corner.vdd), ("supply", 0.0, supply)]
+    body = ["* Common-mode test current, half at each tank pin",
+            ".param common_current=0",
+            "Icommon_p 0 ind_p dc {common_current/2}",
+            "Icommon_n 0 ind_n dc {common_current/2}",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "save v(ind_p) v(ind_n) i(vdd)"]
+    for index, (name, current, vdd) in enumerate(records):
+        if index:
+            body += [f"alterparam common_current={current:g}", f"alterparam vdd={vdd:g}", "reset"]
+        body += ["tran 2p 23n 12n 2p", f"wrdata model_{name}.txt v(ind_p) v(ind_n) i(vdd)"]
+    body.append(".endc")
     parameters = (f"band={CENTRE_BAND} bias={CENTRE_BIAS} vtune_v={CENTRE_TUNE} "
                   "en_start=1 t_en=1n kick=4m")
     run_deck(corner, "model_transients",
              deck("rhotank model transients", corner.header, corner.netlist, corner.root,
                   parameters, "\n".join(body), test_current=False))
     results = {}
-    for code in (CENTRE_BIAS, NEXT_BIAS):
-        data = measure.read_wrdata(corner.folder / f"model_bias{code}.txt")
-        results[code] = oscillation(data)
+    for name, current, vdd in records:
+        data = measure.read_wrdata(corner.folder / f"model_{name}.txt")
+        results[name] = dict(oscillation(data), current=current, vdd=vdd)
     return results
 
 
@@ -623,23 +647,22 @@ def model_frequency(point, device, amplitude):
 def run(corner):
     names = node_names(corner.netlist)
     device = devices(corner)
-    swing = transients(corner)
-    centre = swing[CENTRE_BIAS]
+    supply = corner.vdd + SUPPLY_STEP
+    if supply > SUPPLY_RANGE[1] + 1e-9:
+        supply = corner.vdd - SUPPLY_STEP
+    swing = transients(corner, supply)
+    centre = swing["centre"]
     amplitude = centre["amplitude"]
     emit("amplitude_v", amplitude)
     emit("inductance_nh", device["inductance"] * 1e9)
     emit("inductor_resistance_ohm", device["resistance"])
 
-    # Tuning curves of every code
+    # Tuning curves of every code, and the centre point at the second supply
     points = [(band, tune, corner.vdd) for band in BANDS for tune in TUNE]
-    supplies = [v for v in (corner.vdd - SUPPLY_STEP, corner.vdd + SUPPLY_STEP)
-                if SUPPLY_RANGE[0] - 1e-9 <= v <= SUPPLY_RANGE[1] + 1e-9]
-    if len(supplies) < 2:
-        supplies = sorted(supplies + [corner.vdd])
-    points += [(CENTRE_BAND, CENTRE_TUNE, v) for v in supplies]
+    points.append((CENTRE_BAND, CENTRE_TUNE, supply))
     results = tank_points(corner, "model_tank", corner.header, corner.netlist, points, names)
-    frequencies = [model_frequency(result, device, amplitude) for result in results]
-    curves = np.array(frequencies[:len(BANDS) * len(TUNE)]).reshape(len(BANDS), len(TUNE))
+    frequencies = [model_frequency(result, device, amplitude) for result in results[:-1]]
+    curves = np.array(frequencies).reshape(len(BANDS), len(TUNE))
     write_curves(corner.folder / "model_tuning.txt", curves)
 
     # Centre point against the transistors
@@ -649,7 +672,7 @@ def run(corner):
     emit("transistor_freq_ghz", f_transistor / 1e9)
     emit("freq_error_pct", abs(f_model / f_transistor - 1.0) * 100)
 
-    # Overlap, KVCO, pushing
+    # Overlap and KVCO
     overlap, code = least_overlap(curves)
     emit("overlap_mhz", overlap / 1e6)
     print(f"# least overlap between codes {code} and {code + 1}")
@@ -657,16 +680,45 @@ def run(corner):
     emit("kvco_mhz_v", abs(curves[CENTRE_BAND, -1] - curves[CENTRE_BAND, 0]) / (TUNE[-1] - TUNE[0]) / 1e6)
     emit("kvco_min_mhz_v", np.abs(slopes).min() / 1e6)
     emit("kvco_max_mhz_v", np.abs(slopes).max() / 1e6)
-    # Pushing holds the amplitude of the centre transient, so it leaves out
-    # the change of swing with vdd that dominates the transistors' pushing
-    push = frequencies[len(BANDS) * len(TUNE):]
-    emit("pushing_fixed_amplitude_mhz_v", abs(push[-1] - push[0]) / (supplies[-1] - supplies[0]) / 1e6)
+
+    # Pushing and its causes
+    pushing(results[CENTRE_BAND * len(TUNE) + TUNE.index(CENTRE_TUNE)], results[-1], device, swing, slopes)
 
     # Drift with temperature, supply, process and extraction at the coverage ends
     margins(corner, device, amplitude, names, curves)
 
     # Phase noise at the centre codes
     phase_noise(corner, device, swing, curves, f_model, names)
+
+
+def pushing(point, other, device, swing, slopes):
+    """Supply pushing of the centre point, split by cause, in MHz/V with sign.
+
+    The tank points at the two supplies hold the amplitude of the centre
+    transient. Of their difference, the part that vvar explains is its
+    change of gate bias times the tuning slope, and the rest is the tank
+    common mode through the junction capacitances. The amplitude part is the
+    varactor's describing function at the amplitude of the second transient.
+    Whatever the transistors show beyond these is the residual.
+    """
+    centre, second = swing["centre"], swing["supply"]
+    step = second["vdd"] - centre["vdd"]
+    amplitude, amplitude_second = centre["amplitude"], second["amplitude"]
+    here = model_frequency(point, device, amplitude)
+    fixed = model_frequency(other, device, amplitude) - here
+    slope = slopes[TUNE.index(CENTRE_TUNE) - 1: TUNE.index(CENTRE_TUNE) + 1].mean()
+    gate_bias = np.mean(other["vgs"]) - np.mean(point["vgs"])
+    vvar = -slope * gate_bias
+    swing_part = model_frequency(point, device, amplitude_second) - here
+    transistor = second["frequency"] - centre["frequency"]
+    emit("pushing_fixed_amplitude_mhz_v", abs(fixed / step) / 1e6)
+    emit("pushing_transistor_mhz_v", transistor / step / 1e6)
+    emit("pushing_model_mhz_v", (fixed + swing_part) / step / 1e6)
+    emit("pushing_vvar_mhz_v", vvar / step / 1e6)
+    emit("pushing_common_mode_mhz_v", (fixed - vvar) / step / 1e6)
+    emit("pushing_amplitude_mhz_v", swing_part / step / 1e6)
+    emit("pushing_residual_mhz_v", (transistor - fixed - swing_part) / step / 1e6)
+    emit("amplitude_per_supply", (amplitude_second - amplitude) / step)
 
 
 def margins(corner, device, amplitude, names, curves):
@@ -706,7 +758,7 @@ def margins(corner, device, amplitude, names, curves):
 
 def phase_noise(corner, device, swing, curves, frequency, names):
     """Phase-noise estimate at the centre codes, with its budget."""
-    centre, other = swing[CENTRE_BIAS], swing[NEXT_BIAS]
+    centre = swing["centre"]
     kelvin = corner.temperature + 273.15
     records = noise_runs(corner, frequency, names)
     groups = core_groups(corner.netlist)
@@ -721,7 +773,9 @@ def phase_noise(corner, device, swing, curves, frequency, names):
     # Low-frequency noise on the varactor drive and on the tank common mode
     slope = tuning_slopes(TUNE, curves[CENTRE_BAND])[TUNE.index(CENTRE_TUNE) - 1: TUNE.index(CENTRE_TUNE) + 1].mean()
     drive_sensitivity = -0.5 * slope
-    common_sensitivity = (other["frequency"] - centre["frequency"]) / (other["common"] - centre["common"])
+    up, down = swing["common_up"], swing["common_down"]
+    common_sensitivity = (up["frequency"] - down["frequency"]) / (up["common"] - down["common"])
+    emit("common_mode_step_mv", (up["common"] - down["common"]) * 1e3)
     emit("kvco_centre_mhz_v", abs(slope) / 1e6)
     emit("common_mode_sensitivity_mhz_v", common_sensitivity / 1e6)
     control = device_noise(records["control"])
@@ -730,23 +784,31 @@ def phase_noise(corner, device, swing, curves, frequency, names):
     if not np.allclose(offsets, OFFSETS, rtol=1e-6):
         raise MeasureError("the low-frequency noise record does not hold the offsets asked for")
 
-    # Phase noise of each device, grouped
+    # Phase noise of each device by term, grouped, and by path
     spectrum = {group: np.zeros_like(offsets) for group in NOISE_GROUPS}
+    paths = {name: np.zeros_like(offsets) for name, _, _ in NOISE_PATHS}
     group_of = {name: noise_group(name, groups)
                 for name in set(tank_current) | set(control) | set(common)}
     for name, group in group_of.items():
-        density = white_phase_noise(tank_current.get(name, 0.0), charge, offsets)
-        density = density + frequency_noise_phase_noise(
-            drive_sensitivity ** 2 * control.get(name, 0.0)
-            + common_sensitivity ** 2 * common.get(name, 0.0), offsets)
-        spectrum[group] = spectrum[group] + density
+        terms = {"white": white_phase_noise(tank_current.get(name, 0.0), charge, offsets),
+                 "drive": frequency_noise_phase_noise(drive_sensitivity ** 2 * control.get(name, 0.0), offsets),
+                 "common": frequency_noise_phase_noise(common_sensitivity ** 2 * common.get(name, 0.0), offsets)}
+        spectrum[group] = spectrum[group] + sum(terms.values())
+        for path, term, member in NOISE_PATHS:
+            if member(name, group):
+                paths[path] = paths[path] + terms[term]
     total = sum(spectrum.values())
-    at_offset = float(np.interp(np.log10(OFFSET), np.log10(offsets), total))
+
+    def at(density):
+        return float(np.interp(np.log10(OFFSET), np.log10(offsets), density))
+
+    at_offset = at(total)
     emit("pn_1mhz_dbc_hz", dbc(at_offset))
     print("# phase noise is an estimate from .noise at the operating point")
     for group in NOISE_GROUPS:
-        share = float(np.interp(np.log10(OFFSET), np.log10(offsets), spectrum[group])) / at_offset
-        emit(f"pn_share_{group}_pct", 100 * share)
+        emit(f"pn_share_{group}_pct", 100 * at(spectrum[group]) / at_offset)
+    for path, _, _ in NOISE_PATHS:
+        emit(f"pn_path_{path}_dbc_hz", dbc(max(at(paths[path]), 1e-30)))
     write_spectrum(corner.folder / "model_phase_noise.txt", offsets, total, spectrum)
 
     # Leeson from the amplitude, the tank conductance and the noise factor

@@ -79,3 +79,70 @@ def test_startup_iref_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "startup_iref45_ns" in captured.out
     assert "iref 40 uA" in captured.err
+
+
+def write_chirp(path, final_hz, offset_hz, tau_ns, drift_hz=0.0, enable_ns=5.0, end_ns=605.0, points=40):
+    """A tank record whose frequency falls to final_hz from final_hz + offset_hz with tau_ns.
+
+    drift_hz is added as a linear ramp over the whole record.
+    """
+    time = np.arange(0.0, end_ns * 1e-9, 1.0 / (points * final_hz))
+    after = np.clip(time - enable_ns * 1e-9, 0.0, None)
+    tau = tau_ns * 1e-9
+    ramp = drift_hz / (end_ns * 1e-9)
+    phase = 2 * np.pi * (final_hz * time + offset_hz * tau * (1.0 - np.exp(-after / tau))
+                         + 0.5 * ramp * time ** 2)
+    half = 0.25 * np.sin(phase)
+    np.savetxt(path, np.column_stack([time, 0.6 + half, 0.6 - half]),
+               header="time v(ind_p) v(ind_n)", comments="")
+
+
+def settling_figures(tmp_path, monkeypatch, capsys, offset_hz, tau_ns, drift_hz=0.0):
+    write_chirp(tmp_path / "settling.txt", FREQUENCY, offset_hz, tau_ns, drift_hz)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = benches.main(["settling", "--enable", "5e-9"])
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    return status, figures, captured.err
+
+
+def test_settling_time_of_an_exponential_approach(tmp_path, monkeypatch, capsys):
+    status, figures, _ = settling_figures(tmp_path, monkeypatch, capsys, 20e6, 75.0)
+    assert status == 0
+    # 20 MHz falls to 1 MHz after the time constant times ln 20
+    assert float(figures["freq_settle_ns"]) == pytest.approx(75.0 * np.log(20.0), abs=2.0)
+    assert float(figures["final_freq_ghz"]) == pytest.approx(FREQUENCY / 1e9, abs=1e-5)
+
+
+def test_settling_time_doubles_with_the_time_constant(tmp_path, monkeypatch, capsys):
+    status, figures, _ = settling_figures(tmp_path, monkeypatch, capsys, 20e6, 150.0)
+    assert status == 0
+    # The final value is the record's own, which still holds 20 MHz times exp(-596 / 150)
+    residual = 20.0 * np.exp(-596.0 / 150.0)
+    assert float(figures["freq_settle_ns"]) == pytest.approx(150.0 * np.log(20.0 / (1.0 + residual)), abs=2.0)
+
+
+def test_settling_from_below_is_measured_alike(tmp_path, monkeypatch, capsys):
+    status, figures, _ = settling_figures(tmp_path, monkeypatch, capsys, -20e6, 75.0)
+    assert status == 0
+    assert float(figures["freq_settle_ns"]) == pytest.approx(75.0 * np.log(20.0), abs=2.0)
+
+
+def test_settling_refuses_a_record_that_ends_outside_the_band(tmp_path, monkeypatch, capsys):
+    status, _, error = settling_figures(tmp_path, monkeypatch, capsys, 100e6, 200.0)
+    assert status != 0
+    assert "not settled" in error
+
+
+def test_settling_refuses_a_final_value_that_still_creeps(tmp_path, monkeypatch, capsys):
+    # 2 MHz over the record leaves about 0.08 MHz between the halves of the last 50 ns
+    status, _, error = settling_figures(tmp_path, monkeypatch, capsys, 20e6, 75.0, drift_hz=5e6)
+    assert status != 0
+    assert "still drifts" in error
+
+
+def test_settling_fails_on_a_truncated_record(tmp_path, monkeypatch, capsys):
+    write_chirp(tmp_path / "settling.txt", FREQUENCY, 20e6, 75.0, end_ns=10.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benches.main(["settling", "--enable", "5e-9"]) != 0
+    assert "crossings" in capsys.readouterr().err

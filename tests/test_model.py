@@ -263,6 +263,24 @@ Rfloat0 net_0_29 0 1e15
     assert model.noise_group("n.xdut.xbias.xmd.nsg13_lv_nmos", groups) == "bias"
 
 
+def budget_paths(name, group):
+    return [path for path, _, member in model.NOISE_PATHS if member(name, group)]
+
+
+def test_noise_paths_take_each_device_by_its_mechanism():
+    assert budget_paths("rtune", "varactor") == ["tune_line", "white"]
+    assert budget_paths("n.xdut.xcore.x123.nr1", "varactor") == ["gate_resistors", "white"]
+    assert budget_paths("n.xdut.xcore.x2.nsg13_lv_pmos", "varactor") == ["white"]
+    assert budget_paths("n.xdut.xbias.xrf.nr1", "varactor") == ["vvar", "bias_common_mode", "white"]
+    assert budget_paths("n.xdut.xcore.x97.nr1", "pair") == ["pair_common_mode", "white"]
+    assert budget_paths("n.xdut.xbias.xmd.nsg13_lv_nmos", "bias") == ["vvar", "bias_common_mode", "white"]
+
+
+def test_noise_paths_hold_one_term_each():
+    assert {term for _, term, _ in model.NOISE_PATHS} == {"drive", "common", "white"}
+    assert len({path for path, _, _ in model.NOISE_PATHS}) == len(model.NOISE_PATHS)
+
+
 def test_unknown_core_device_fails():
     with pytest.raises(MeasureError, match="not in the netlist"):
         model.noise_group("n.xdut.xcore.x999.nsg13_lv_pmos", {"x0": "pair"})
