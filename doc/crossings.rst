@@ -153,102 +153,166 @@ rows of a case cost one set of samples.
 Results
 -------
 
-The results of the first ``make crossings`` on this configuration will be
-quoted here, with the run that made them, as the table that signoff writes to
-build/signoff/rhotank_crossings/spec/table.md. That table has a line for each
-row, named by the row's description, with its limit, its worst value and the
-corner or sample where it was found, the least and greatest values over its
-corners and samples, and its status. report.json in the same folder holds the
-verdict and every value. Until then the results are those of the earlier run
-below.
-
-Earlier run of the old runner (commit 5eda7c6)
-----------------------------------------------
-
-The results below come from the old runner, which called ``signoff sim`` once
-for each bench and corner and compared the figures with its own copy of the
-limits. It ran on the working tree whose circuits and benches are those of
-commit 5eda7c6 (the start-up boost and the centred buffer of Design failures),
-six simulations at a time on an eight-core machine: 68 runs, 7,838 CPU-s of
-signoff sim and 1,400 s of wall time. A window that a bench refused as still
-drifting or unsettled was run again on the bench's longer record. Start-up
-records use 4 ps steps, as the startup bench does. The new configuration runs
-the same cases, less the refused osc window, so a whole run should cost about
-the same CPU time.
+The run recorded here is ``make crossings`` on the working tree whose circuits
+and benches are those of commit 2add781 (the filtered vvar of Design failures),
+that is ``signoff run -j 8 crossings/rhotank_crossings.toml`` on an eight-core
+machine with nothing else running. It ended with SIGNOFF PASS: 19 of 19 rows
+met, in 19 min 20 s of wall time and 8,176 CPU-s. The table is signoff's own
+(build/signoff/rhotank_crossings/spec/table.md), with its Status column left
+out because every row reads "met on the schematic": the bias and the buffers
+are schematics there, as in the sign-off. report.json in the same folder holds
+every value.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 30 22
+   :widths: 34 14 10 8 16 9 9
 
-   * - Case
-     - Bench and figure
-     - Worst value and where
-     - Against the row
-   * - sf and fs, both supplies and temperatures
-     - duty, 10 mismatch samples
-     - 47.93% at fs_low_hot (least), 50.80% at sf_high_hot (greatest)
-     - met (45 to 55%)
-   * - 
-     - osc, output swing
-     - 100% at all eight
-     - met (90%)
-   * - 
-     - startup
-     - 23.30 ns at fs_low_hot
-     - met (50 ns)
-   * - low supply
-     - duty, 10 mismatch samples
-     - 48.30% at fast_hot_low_bcs (least), 51.90% at slow_cold_bcs
-       (greatest)
-     - met
-   * - 
-     - osc, output swing
-     - 100% at all four (slow_cold_bcs on osc_long)
-     - met
-   * - 
-     - startup
-     - 25.73 ns at freq_low, 14.48 to 18.89 ns elsewhere
-     - met
-   * - opposite passives
-     - coverage, band 0 at 1.0 V
-     - 2.2918 GHz at ss, res wcs, cap bcs
-     - met (2.38 GHz at most)
-   * - 
-     - coverage, band 15 at 0.2 V
-     - 2.6471 GHz at ff, res bcs, cap wcs
-     - met (2.50 GHz at least)
-   * - 
-     - osc, output swing
-     - 100% at all six
-     - met
-   * - 
-     - startup
-     - 19.10 ns at ff, res bcs, cap wcs
-     - met
-   * - second enable after 100 ns off
-     - startup_again, at the five locked corners
-     - first 25.73 ns and second 21.92 ns at freq_low; the tank is at 12 to
-       29 uV peak-to-peak before the second edge
-     - met
-   * - iref 10% and 20% low
-     - startup_iref, slow_cold and freq_low
-     - 20.46 and 22.35 ns at slow_cold; 28.58 and 34.27 ns at freq_low
-     - met
-   * - start-up with mismatch
-     - startup, 10 samples at freq_low
-     - 23.37 to 28.11 ns
-     - met
-   * - frequency settling after enable
-     - settling, band 0 and bias 0, to within 1 MHz of the final value
-     - 416 ns at freq_low, 228 to 347 ns elsewhere
-     - no row; printed for the datasheet
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+   * - Least duty cycle of either output into the divider load, with mismatch, sf and fs
+     - at least 45
+     - 47.846
+     - %
+     - fs_low_hot sample 4
+     - 47.846
+     - 49.983
+   * - Greatest duty cycle of either output into the divider load, with mismatch, sf and fs
+     - at most 55
+     - 50.98
+     - %
+     - sf_high_hot sample 9
+     - 48.596
+     - 50.98
+   * - Least swing of either output at the divider clock input, share of vdd, sf and fs
+     - at least 90
+     - 100
+     - %
+     - sf_low_cold
+     - 100
+     - 100
+   * - Start-up at band code 0 and bias code 0, sf and fs
+     - at most 50
+     - 25.919
+     - ns
+     - fs_low_hot
+     - 18.328
+     - 25.919
+   * - Least duty cycle of either output into the divider load, with mismatch, 1.08 V with either passive extreme
+     - at least 45
+     - 48.082
+     - %
+     - fast_hot_low_bcs sample 4
+     - 48.082
+     - 51.214
+   * - Greatest duty cycle of either output into the divider load, with mismatch, 1.08 V with either passive extreme
+     - at most 55
+     - 51.693
+     - %
+     - slow_cold_bcs sample 3
+     - 48.787
+     - 51.693
+   * - Least swing of either output at the divider clock input, share of vdd, 1.08 V with either passive extreme
+     - at least 90
+     - 100
+     - %
+     - slow_cold
+     - 100
+     - 100
+   * - Least swing of either output at the divider clock input, share of vdd, ss, 1.08 V, -40 C, bcs passives, 49 to 60 ns record
+     - at least 90
+     - 100
+     - %
+     - slow_cold_bcs
+     - 100
+     - 100
+   * - Start-up at band code 0 and bias code 0, 1.08 V with either passive extreme
+     - at most 50
+     - 28.477
+     - ns
+     - freq_low
+     - 19.207
+     - 28.477
+   * - Least swing of either output at the divider clock input, share of vdd, res and cap at opposite extremes
+     - at least 90
+     - 100
+     - %
+     - tt_res_wcs_cap_bcs
+     - 100
+     - 100
+   * - Band code 0 at the tuning extreme that gives the lowest frequency, res and cap at opposite extremes
+     - at most 2.38
+     - 2.2918
+     - GHz
+     - ss_res_wcs_cap_bcs
+     - 2.1022
+     - 2.2918
+   * - Band code 15 at the tuning extreme that gives the highest frequency, res and cap at opposite extremes
+     - at least 2.5
+     - 2.6473
+     - GHz
+     - ff_res_bcs_cap_wcs
+     - 2.6473
+     - 2.8501
+   * - Start-up at band code 0 and bias code 0, res and cap at opposite extremes
+     - at most 50
+     - 22.767
+     - ns
+     - tt_res_bcs_cap_wcs
+     - 19.601
+     - 22.767
+   * - First start-up of the second-enable record, band code 0, bias code 0
+     - at most 50
+     - 28.477
+     - ns
+     - freq_low
+     - 17.048
+     - 28.477
+   * - Start-up from a second enable edge after 100 ns off, band code 0, bias code 0
+     - at most 50
+     - 24.698
+     - ns
+     - freq_low
+     - 16.614
+     - 24.698
+   * - Start-up at band 0 and bias code 0 with the reference current 10% low
+     - at most 50
+     - 33.212
+     - ns
+     - freq_low
+     - 25.595
+     - 33.212
+   * - Start-up at band 0 and bias code 0 with the reference current 20% low
+     - at most 50
+     - 45.036
+     - ns
+     - freq_low
+     - 30.322
+     - 45.036
+   * - Start-up at band 0 and bias code 0 from the disabled state, with mismatch
+     - at most 50
+     - 30.834
+     - ns
+     - freq_low sample 8
+     - 25.651
+     - 30.834
+   * - Enable to every cycle within 1 MHz of the steady frequency, band 0, bias code 0, 0.6 V tune
+     - at most 500
+     - 187.71
+     - ns
+     - freq_low
+     - 92.29
+     - 187.71
 
-The osc bench refused its window at slow_cold_bcs, where the period still
-drifted 0.0112% between its halves (0.01% allowed), so that corner's swing and
-frequency (2.5374 GHz at band 8) come from osc_long. The refused run still
-counted as failed, so the runner exited with 1. The settling bench of that run
-took its final frequency from the end of its own record, and there was no
-settling row yet.
+The frequency_settling row reads 92.3 to 187.7 ns over the five locked
+corners, so the 500 ns row of the sign-off, held at freq_low, has the most
+margin left at the others. The earlier run of the old runner (commit 5eda7c6,
+7,838 CPU-s) read 416 ns at freq_low for the same figure, before vvar was
+filtered and its generator strengthened.
 
 Misses mended
 -------------

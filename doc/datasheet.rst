@@ -56,8 +56,8 @@ Pins
    * - iref
      - analog in
      - 50 uA into the pin
-     - Reference current. While en is 0 it flows into a dummy diode, so the
-       pin stays near its running voltage.
+     - Reference current. While en is 0 it runs the vvar hold, so the pin
+       stays near its running voltage.
    * - band0..band3
      - digital in
      - CMOS
@@ -128,12 +128,13 @@ the code you choose; the swing then settles 3 to 7% lower (Design failures), at 
 level.
 
 While en is 0 the buffers are cut and both outputs sit at vss, the bank
-dividers are switched off, and the core carries a trickle of about 5 uA that
-keeps its operating point close to the running one. After en rises, the
-differential swing settles within the startup row of the results, and the
-frequency settles to within 1 MHz of its final value later, as the crossings
-record gives, because vvar and the tune line settle slowly. Allow for both
-before you lock.
+dividers are switched off, the core carries a trickle of about 5 uA that
+keeps its operating point close to the running one, and the reference current
+holds vvar near its running level. After en rises, the differential swing
+settles within the startup row of the results, and the frequency settles to
+within 1 MHz of its final value within the frequency_settling row. The vvar
+filter is bypassed for its first 370 to 560 ns, and the phase noise below
+holds from then on. Allow for both before you lock.
 
 Results
 -------

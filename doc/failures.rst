@@ -676,3 +676,14 @@ Source degeneration works on the swing, but it changes the drawn core and
 costs start-up margin at freq_low, so it was not landed. The pushing stretch
 row stays unmet with 51.1 MHz/V at freq_high as its best figure on the
 landed design.
+
+KVCO window refused at slow_cold with the filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sign-off run of the filtered vvar (``signoff run -j 6`` on the
+working tree) refused the kvco window at slow_cold: its period drifted
+0.0103% between the halves of the last 20 cycles, against the 0.01% that the
+measurement allows, where the design before it read 0.0096%. The osc,
+coverage, kvco, pushing and core benches and the model's transients now end
+2 ns later (23 ns, the last 11 ns kept), and the same kvco run then passed
+with 50.4 MHz/V least at slow_cold.

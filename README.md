@@ -134,19 +134,29 @@ core extracted, and computes its figures from those simulations alone:
   transient), and the coupling lead, whose quadrature current shrinks with
   the pair's net conductance once the amplitude has settled.
 - From those curves come the least overlap of adjacent codes, KVCO at the
-  centre code, pushing at fixed amplitude, the drift over temperature, the
-  shift from the schematic core to the drawn one, and the split of each
-  coverage end's margin among process, supply, temperature and extraction.
-- One transistor transient at band 8, bias code 4 and 0.6 V gives the
-  frequency that freq_error_pct compares, and one at bias code 5 the
-  frequency step per bias code.
+  centre code, the drift over temperature, the shift from the schematic core
+  to the drawn one, and the split of each coverage end's margin among
+  process, supply, temperature and extraction.
+- Four transistor transients at band 8, bias code 4 and 0.6 V follow. The
+  first gives the frequency that freq_error_pct compares. Two inject 25 uA of
+  common-mode current into the tank either way, and their frequency change
+  over their common-mode change is the common-mode sensitivity. The fourth
+  runs 50 mV away in supply.
+- Pushing is split by cause (`pushing_*_mhz_v`, with sign): vvar's change
+  with vdd times the tuning slope, the tank common mode through the junction
+  capacitances at fixed amplitude, the varactor's describing function at the
+  fourth transient's amplitude, and the residual that the transistors show
+  beyond these.
 - The phase noise at 1 MHz is an estimate: white noise at the carrier, from
   .noise per device, enters through the tank's impulse sensitivity, and
   low-frequency noise on the varactor drive and the tank common mode enters
-  as frequency noise through KVCO/2 and the bias-code step. The spectrum from
-  10 kHz to 10 MHz, with the share of each group of devices, is written to
-  model_phase_noise.txt in the run folder, and a Leeson figure from the
-  amplitude, the tank conductance and the noise factor is printed beside it.
+  as frequency noise through KVCO/2 and the injected common-mode
+  sensitivity. The budget is printed per path (`pn_path_*_dbc_hz`: tune
+  line, gate resistors, vvar generator and filter, pair and mirror through
+  the common mode, white noise). The spectrum from 10 kHz to 10 MHz, with
+  the share of each group of devices, is written to model_phase_noise.txt in
+  the run folder, and a Leeson figure from the amplitude, the tank
+  conductance and the noise factor is printed beside it.
 
 tests/test_model.py holds the model's own tests on cases of known answer.
 
@@ -165,14 +175,16 @@ tests/test_model.py holds the model's own tests on cases of known answer.
 
 ## Disabled state
 
-With en at 0 the reference current flows into a dummy diode, so the iref pin
-stays at its running level. A starved PMOS feeds a small diode that holds vbn
+With en at 0 the reference current flows into the level diode of the vvar
+hold, so the iref pin stays near its running level, and through a copy of
+the generator's replica and sink. The hold keeps vvar and its filter within
+about 12 mV of their running level and draws nothing from vdd. A starved PMOS feeds a small diode that holds vbn
 just below threshold, so MP and MN carry about 5 uA together and the tank
 rests near 0.87 V instead of its running 0.62 V. This keeps the charge that CN
 must lose at enable small. Each buffer's first inverter is cut by a footer and
 its output is pulled to vdd, so R1 carries nothing and both outputs sit low.
-The bank dividers are switched off by a NOR with enb, and vvar is not held
-while disabled. Design failures keeps the designs that were tried.
+The bank dividers are switched off by a NOR with enb. Design failures keeps
+the designs that were tried.
 
 ## Start-up
 
@@ -182,8 +194,17 @@ switch cuts the switched groups of the reference diode and of its vvar copy,
 so vbn sits at the code 7 level and vvar does not move. The bias then
 returns to the programmed code, and the swing settles to that code's level,
 3 to 7% lower (Design failures). While disabled the timer recharges through the same resistor,
-to 96% after 100 ns off (one RC is 30 ns). At freq_low, band 0 and bias code 0 start in 25.73 ns
-in run 10, against 47.07 ns without the boost in run 9.
+to 96% after 100 ns off (one RC is 30 ns).
+
+vvar reaches the varactor gates through a 2 Mohm and 2 pF low-pass filter
+(a 4 us pole), which keeps the vvar generator's noise out of the frequency.
+At enable the tank common mode falls about 0.3 V, and the varactor coupling
+capacitors carry that step onto the gates. A switch across the filter
+resistor therefore stays closed while disabled and until a second timer
+(460 kohm and 2 pF on enb) has run down, 370 to 560 ns after enable, so the
+generator, not the filter, takes that charge. The frequency_settling row
+holds the frequency within 1 MHz of its final value 500 ns after enable at
+freq_low.
 
 ## Layout of the core
 
