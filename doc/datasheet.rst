@@ -142,11 +142,12 @@ Results
 Every row below is judged at the five corners of the sign-off (tt;
 slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs;
 freq_high: ss, 1.32 V, -40 C, bcs; freq_low: ff, 1.08 V, 85 C, wcs) unless it
-names its corners, and all but the two stretch rows are met, with the drawn core extracted from its layout (capacitance only) and
-the bias and buffers as schematics. The source column says where each figure
-comes from: the transistors of the extracted core ("extracted layout"), or
-the model, which is built from simulations of the same netlists. All figures
-come from run 10 of the README.
+names its corners, and all but the pushing stretch row are met, with the
+drawn core extracted from its layout (capacitance only) and the bias and
+buffers as schematics. The source column says where each figure comes from:
+the transistors with the extracted core ("extracted layout"), the schematic
+of a block alone ("schematic"), or the model, which is built from simulations
+of the same netlists. All figures come from run 11 of the README.
 
 .. list-table::
    :header-rows: 1
@@ -160,9 +161,9 @@ come from run 10 of the README.
      - Source
    * - centre_frequency (band 8, bias code 4, 0.6 V)
      - 2.40 to 2.4835 GHz, at tt
-     - 2.4316 GHz
+     - 2.4314 GHz
      - tt
-     - 31.6 MHz to the lower end
+     - 31.4 MHz to the lower end
      - extracted layout
    * - output_swing (reach between the rails, centre and lowest codes)
      - at least 90% of vdd
@@ -172,69 +173,69 @@ come from run 10 of the README.
      - extracted layout
    * - coverage_low (band 0 at 1.0 V)
      - at most 2.38 GHz
-     - 2.2881 GHz
+     - 2.2882 GHz
      - freq_high
      - 92 MHz
      - extracted layout
    * - coverage_high (band 15 at 0.2 V)
      - at least 2.50 GHz
-     - 2.6572 GHz
+     - 2.6571 GHz
      - freq_low
      - 157 MHz
      - extracted layout
    * - band_overlap (adjacent codes, 0.2 to 1.0 V)
      - at least 5 MHz
-     - 15.24 MHz (codes 7 and 8)
+     - 15.09 MHz (codes 7 and 8)
      - freq_low
-     - 10.2 MHz
+     - 10.1 MHz
      - model
    * - kvco_min and kvco_max (band 8, bias codes 0, 4 and 7, 0.2 V steps)
      - 40 to 160 MHz/V
-     - 42.3 and 112.4 MHz/V
+     - 41.8 and 111.0 MHz/V
      - freq_low, slow_cold
-     - 5.7% and 30%
+     - 4.5% and 31%
      - extracted layout
    * - startup (band 0, bias code 0, from the disabled state)
      - at most 50 ns
-     - 25.73 ns
+     - 28.48 ns
      - freq_low
-     - 49%
+     - 43%
      - extracted layout
    * - supply_current (band 8, bias code 4, with iref)
      - at most 1.25 mA, at tt
-     - 1.2046 mA
+     - 1.2192 mA
      - tt
-     - 3.6%
+     - 2.5%
      - extracted layout
    * - duty_min and duty_max (10 mismatch samples, centre and lowest codes)
      - 45 to 55%
-     - 48.50 and 51.83%
+     - 48.31 and 51.56%
      - freq_low, slow_cold
-     - 3.2 points
+     - 3.3 points
      - extracted layout
    * - phase_noise (1 MHz offset, centre codes, 0.6 V)
      - at most -100 dBc/Hz
-     - -103.5 dBc/Hz (estimate)
+     - -112.8 dBc/Hz (estimate)
      - fast_hot
-     - 3.5 dB
+     - 12.8 dB
      - model
    * - model_agreement (model against transistor frequency, centre codes)
      - at most 1.5%
-     - 0.77%
+     - 0.76%
      - fast_hot
-     - 0.73 points
+     - 0.74 points
      - model and extracted layout
    * - pushing (stretch)
      - at most 15 MHz/V
-     - 52.3 MHz/V
+     - 50.4 MHz/V
      - freq_high
      - missed
      - extracted layout
    * - phase_noise_stretch
      - at most -108 dBc/Hz
-     - -103.5 dBc/Hz (estimate)
+     - -112.8 dBc/Hz (estimate)
      - fast_hot
-     - missed
+     - 4.8 dB
      - model
    * - device_stress (own row, band 15, bias code 7)
      - at most 1.5 V
@@ -244,46 +245,64 @@ come from run 10 of the README.
      - extracted layout
    * - disabled_current (own row, en at 0, band 15, without iref)
      - at most 10 uA, at tt
-     - 5.30 uA
+     - 5.35 uA
      - tt
      - 47%
      - extracted layout
+   * - frequency_settling (own row, band 0, bias code 0, within 1 MHz after enable)
+     - at most 500 ns, at freq_low
+     - 187.7 ns
+     - freq_low
+     - 62%
+     - extracted layout
    * - core_coverage_high (the core's own sign-off, band 15 at 0.2 V)
      - at least 2.50 GHz
-     - 2.6572 GHz
+     - 2.6571 GHz
      - freq_low
      - 157 MHz
      - extracted layout
-   * - duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss,
-       1.08 V, -40 C, bcs passives, 10 mismatch samples)
+   * - bias_startup (the bias's own sign-off, vbn within 1% after enable, bias code 0)
+     - at most 50 ns
+     - 37.49 ns
+     - slow_cold
+     - 25%
+     - schematic
+   * - buffer_duty_error (the buffer's own sign-off, one buffer into one divider, 10 mismatch samples, with sf and fs)
+     - at most 5 points
+     - 2.35 points
+     - fs_low_hot
+     - 2.6 points
+     - schematic
+   * - duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss, 1.08 V, -40 C, bcs passives, 10 mismatch samples)
      - 45 to 55%
-     - 49.22 and 51.90%
+     - 49.27 and 51.69%
      - freq_high at 1.08 V
-     - 3.1 points
+     - 3.3 points
      - extracted layout
    * - startup_mismatch (own row, 10 mismatch samples)
      - at most 50 ns
-     - 28.11 ns
+     - 30.83 ns
      - freq_low
-     - 44%
+     - 38%
      - extracted layout
    * - startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low)
      - at most 50 ns
-     - 28.58 and 34.27 ns
+     - 33.21 and 45.04 ns
      - freq_low
-     - 31%
+     - 10%
      - extracted layout
 
-Other figures of run 10: the tuning range at band 8 (kvco bench) is 59.3 to
-66.1 MHz over 0.2 to 1.0 V, the centre of the C-V curve (vc) lies at 0.587 to 0.631 V, the
-model's temperature drift at band 8 is -45 to +53 ppm/C across the corners,
-and the drawn core reads 4.4 to 4.9% lower in frequency than its schematic.
+Other figures of run 11: the tuning range at band 8 (kvco bench) is 59.2 to
+66.1 MHz over 0.2 to 1.0 V, the centre of the C-V curve (vc) lies at 0.583 to
+0.628 V, the model's temperature drift at band 8 is -45 to +50 ppm/C across
+the corners, and the drawn core reads 4.4 to 4.9% lower in frequency than its
+schematic.
 
 Curves
 ------
 
 The curves below are drawn by doc/plots.py from the figures and records of
-run 10 and are marked as generated.
+run 11 and are marked as generated.
 
 .. figure:: tuning_curves.png
 
@@ -317,64 +336,132 @@ through an impulse sensitivity whose mean square is 1/2, with the tank charge
 swing C times the amplitude that the transistor transient reaches. Noise at
 low offsets, flicker noise included, enters as frequency noise: on the
 varactor drive through KVCO/2 per gate, and on the tank common mode through
-the frequency step that the transistors show between bias codes 4 and 5.
+the sensitivity that two transistor transients give when 25 uA of
+common-mode current is injected into the tank either way (59 to 103 MHz/V
+over the corners).
+
+vvar reaches the varactor gates through a 2 Mohm and 2 pF low-pass filter, so
+the noise of its generator, once the largest part, now falls at 40 dB per
+decade above about 40 kHz. The budget per path, as the model prints it:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 15 15 15 15
 
-   * - Group of devices at fast_hot, 1 MHz
-     - Share of the phase-noise power
+   * - Path at 1 MHz (dBc/Hz, estimate)
+     - Budget
+     - fast_hot
+     - Worst corner
      - At tt
-   * - Varactor and its bias (varactors, gate resistors, vvar generator, tune line)
-     - 55.3%
-     - 58.4%
-   * - Pair (MP, MN and their gate resistors)
-     - 28.1%
-     - 26.2%
-   * - Bias mirror
-     - 16.0%
-     - 14.6%
-   * - Inductor
-     - 0.5%
-     - 0.7%
-   * - Switches, their drivers and dividers
-     - 0.04%
-     - 0.05%
-   * - Buffers and dividers
-     - 0.011%
-     - 0.012%
-   * - Total (estimate)
-     - -103.5 dBc/Hz
-     - -104.9 dBc/Hz
+   * - Tune line (the bench's 10 kohm loop-filter resistance)
+     - about -120
+     - -124.0
+     - -123.1 (freq_low)
+     - -124.2
+   * - Varactor gate resistors
+     - -124
+     - -128.7
+     - -127.0 (freq_low)
+     - -128.5
+   * - vvar generator and its filter
+     - -122
+     - -127.4
+     - -127.4 (fast_hot)
+     - -128.4
+   * - Pair through the tank common mode
+     - -117
+     - -117.1
+     - -117.1 (fast_hot)
+     - -117.8
+   * - Bias mirror through vbn
+     - -122
+     - -120.2
+     - -120.0 (freq_high)
+     - -120.8
+   * - White noise at the carrier
+     - about -118
+     - -118.2
+     - -117.4 (freq_low)
+     - -118.4
+   * - Total
+     - -112
+     - -112.8
+     - -112.8 (fast_hot)
+     - -113.2
 
-At 1 MHz the white noise at the carrier gives only about 3% of the total.
-The rest is low-frequency noise turned into frequency noise: the flicker and
-thermal noise of the vvar generator reaches both varactor gates through their
-19 um gate resistors unfiltered, and the noise of the pair and its mirror
-moves the tank common mode. For that reason the spectrum falls at 30 dB per
-decade up to about 1 MHz.
+Every path meets its budget except the bias mirror, which stays 2 dB above
+it at fast_hot and freq_high. Its noise is the flicker noise of the small
+reference units, and the three ways tried to lower it are in Design failures
+(Mirror path above its budget). The largest single source is now the MP gate
+resistor, whose thermal noise moves the tank common mode. The plot below
+gives the spectrum with the share of each group of devices.
 
-The estimate has known errors, found when the model was reviewed (Design
-review, cases 29, 32 and 33). The common-mode path takes its sensitivity from
-the frequency step between bias codes 4 and 5 of the transistor transients,
-which also carries the amplitude change; a common-mode current injected at
-fast_hot gave 89.4 MHz/V when the model was reviewed, against the 215.8 MHz/V
-used then, so that path (about 38% of the total there) may be up to 7.7 dB
-pessimistic. Run 10 uses 213.1 MHz/V there. The model's KVCO at
-the centre code is 5.5 to 10% below the transistors', which makes the
-varactor path up to 0.9 dB optimistic, and adding the two paths as powers
-moves the total by up to 0.8 dB either way. No transient-noise simulation
-checks the absolute level.
+The estimate has known errors. The model's KVCO at the centre code is 5.5 to
+10% below the transistors', which makes the varactor paths up to 0.9 dB
+optimistic, and adding the paths as powers moves the total by up to 0.8 dB
+either way. No transient-noise simulation checks the absolute level.
 
 As an outside check, Leeson's formula without its flicker corner, fed with
 the amplitude of the transistor transient (1.149 V differential at tt), the
-tank conductance (1.20 mS, from the thermal noise of everything but the pair)
-and the noise factor that .noise gives (4.23), gives -118.4 dBc/Hz at 1 MHz
-at tt, against the model's -104.9 dBc/Hz. The gap of 13.4 dB is the
+tank conductance (1.21 mS, from the thermal noise of everything but the pair)
+and the noise factor that .noise gives (4.22), gives -118.4 dBc/Hz at 1 MHz
+at tt, against the model's -113.2 dBc/Hz. The gap of 4.9 dB is the
 low-frequency noise above, which Leeson's white-noise form leaves out: with
-the same inputs, the formula equals the model's white term exactly. At the
-worst corner, fast_hot, the two read -118.2 and -103.5 dBc/Hz.
+the same inputs, the formula equals the model's white term exactly.
+
+Supply pushing
+--------------
+
+The model splits the pushing of the centre point by cause, with its sign
+(pushing_*_mhz_v of run 11, MHz/V):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Cause
+     - tt
+     - slow_cold
+     - fast_hot
+     - freq_high
+     - freq_low
+   * - Transistors, whole
+     - -38.8
+     - -17.2
+     - -37.9
+     - -50.4
+     - -28.3
+   * - vvar following vdd
+     - +5.5
+     - +5.7
+     - +5.7
+     - +4.3
+     - +7.1
+   * - Tank common mode through the junction capacitances
+     - -3.7
+     - +1.0
+     - -1.7
+     - -5.5
+     - -1.9
+   * - Swing through the varactor's describing function
+     - +0.5
+     - +1.7
+     - -0.3
+     - -0.8
+     - +2.5
+   * - Residual, the swing through the pair's own capacitances
+     - -41.1
+     - -25.6
+     - -41.6
+     - -48.4
+     - -36.0
+
+The tank is voltage-limited, so its differential amplitude grows 1.17 to
+1.43 V for each volt of supply, and the frequency falls with it. Source degeneration
+of MP brought the pushing at freq_high to 24.3 MHz/V (50 ohm) and
+13.5 MHz/V (100 ohm) on the schematic core, at a cost in start-up margin at
+freq_low (Design failures, Supply pushing split by cause), and is not part of
+this design.
 
 Frequency margin
 ----------------
@@ -397,33 +484,33 @@ corner.
      - Temperature
      - Extraction
    * - low, freq_high
-     - 85.3 MHz
-     - 181.4
-     - -100.7
+     - 85.1 MHz
+     - 181.3
+     - -100.8
      - +0.1
-     - +4.5
-     - +65.2
+     - +4.6
+     - +65.3
    * - low, fast_hot
-     - 87.8 MHz
-     - 184.0
+     - 87.9 MHz
+     - 183.9
      - -93.0
      - +0.2
-     - -3.4
+     - -3.3
      - +64.9
    * - high, freq_low
-     - 176.8 MHz
-     - 259.7
-     - -88.1
+     - 176.6 MHz
+     - 260.0
+     - -88.3
      - -1.0
-     - +6.1
+     - +5.8
      - -173.2
    * - high, slow_cold
-     - 185.9 MHz
+     - 186.3 MHz
      - 275.5
      - -84.2
-     - -0.9
-     - -4.5
-     - -175.0
+     - -0.8
+     - -4.2
+     - -175.1
 
 The low end is band 0 at 1.0 V against 2.38 GHz, and the high end band 15
 at 0.2 V against 2.50 GHz, from the model, in MHz. The margin is the typical
@@ -431,14 +518,14 @@ margin plus the process, supply and temperature shares. The extraction share
 is already inside the typical margin, which is taken on the drawn core: the
 wiring of the drawn core lowers every frequency, which helps the low end and
 costs the high end. The model's coverage ends agree with the transistors to
-within 7 MHz at the low end and 20 MHz at the high end (2.2947 against
-2.2881 GHz at freq_high, 2.6768 against 2.6572 GHz at freq_low).
+within 7 MHz at the low end and 20 MHz at the high end (2.2949 against
+2.2882 GHz at freq_high, 2.6766 against 2.6571 GHz at freq_low).
 
 Area
 ----
 
 The drawn core measures 98.4 by 149.7 um, and its sign-off prints
-vco_core.area_um2 = 14,730 in run 10. The blocks that are not drawn are
+vco_core.area_um2 = 14,730 in run 11. The blocks that are not drawn are
 estimated from their device list, not from a layout:
 
 .. list-table::
@@ -449,10 +536,12 @@ estimated from their device list, not from a layout:
      - Estimated area
      - Basis
    * - vco_bias
-     - about 2,000 um2
-     - 46 small MOS, most at 0.27 or 2 um width, the 1 pF vvar bypass
-       (25.8 um square MIM), which can sit over the devices, and the
-       start-up timer (an 18.3 um square MIM and a 114 um rppd)
+     - about 6,000 um2
+     - 50 MOS, most small, with the hold's 15.5/8 um level diode; the vvar
+       filter (a 2 Mohm rppd of 3,800 um and a 36.5 um square MIM), the
+       bypass timer (an 870 um rppd and a 36.5 um square MIM) and the
+       start-up timer (an 18.3 um square MIM and a 114 um rppd). The MIMs
+       can sit over the resistors and devices
    * - vco_buffer, both
      - about 800 um2
      - per side a 5.8 um square MIM, a 100 um rppd folded in about
@@ -463,8 +552,8 @@ estimated from their device list, not from a layout:
        10 um wide at 2 um spacing and 300 um across, gives 8.0 nH by the
        modified Wheeler formula; whether it reaches a Q of 10 is not checked
 
-So the macro without its inductor takes about 17,500 um2, and the coil
-about five times as much.
+So the macro without its inductor takes about 21,500 um2, and the coil
+about four times as much.
 
 What is not drawn
 -----------------
@@ -481,14 +570,16 @@ on Q are given in the design failures record.
 Known limits
 ------------
 
-- The pushing stretch row is missed on the transistors (18.8 to 52.3 MHz/V
-  against 15 MHz/V). The tank swings from rail to rail, so its amplitude and
-  the varactor's large-signal capacitance follow vdd. The model's own pushing
-  figure (pushing_fixed_amplitude_mhz_v, 2.3 to 5.9 MHz/V) holds the
-  amplitude and leaves that out.
-- The phase-noise stretch row is missed (-103.5 against -108 dBc/Hz), and the
-  figure is an estimate.
-- The frequency settles to within 1 MHz of its final value 228 to 416 ns after
-  enable (crossings), well after the swing has settled.
+- The pushing stretch row is missed on the transistors (17.2 to 50.4 MHz/V
+  against 15 MHz/V). The tank swings from rail to rail, so its amplitude
+  follows vdd, and the pair's own capacitances move the frequency with it
+  (Supply pushing).
+- The bias mirror's phase-noise path is 2 dB above its budget, although the
+  total meets the phase_noise_stretch row with 4.8 dB. The figure is an
+  estimate.
+- The steady-state benches start from the enabled operating point with a
+  kick, and the common-mode shift after the kick charges the vvar filter, so
+  they read vvar up to 9 mV low and the frequency up to about 0.5 MHz from
+  its fully settled value at fast_hot (Design failures).
 - The buffers, the bias and the inductor are not drawn, and the core's route
   resistance is estimated, not extracted.

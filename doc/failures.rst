@@ -510,12 +510,13 @@ Quiet bias
 
 The phase-noise estimate of run 10 was -103.5 dBc/Hz at fast_hot, against
 -108 dBc/Hz for the stretch row, and 97% of it was low-frequency noise turned
-into frequency noise. The model's own .noise records of that run put about
+into frequency noise. The model's .noise records of that design, from
+``signoff sim signoff/rhotank.toml model --corner fast_hot``, put about
 88 nV/rtHz at 1 MHz on vvar, which drives both varactor gates as vtune does,
 and the pair's common mode was weighted by a sensitivity of 213 MHz/V taken
 from a bias-code step. The entries below record what failed while the bias
 was made quieter. Figures come from ``signoff sim`` on the working tree,
-one bench at one corner.
+one bench at one corner, unless they name a run of the README.
 
 Common-mode sensitivity from a bias-code step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -523,9 +524,10 @@ Common-mode sensitivity from a bias-code step
 The bias-code step moves the amplitude as well as the common mode, so it
 overstated the common-mode path. The model now injects 25 uA of common-mode
 current into the tank either way in two transistor transients and takes the
-frequency change over the common-mode change: 87.5 MHz/V at fast_hot against
-213 MHz/V from the code step, 7.7 dB lower, as the model review had estimated.
-58 to 102 MHz/V over the five corners.
+frequency change over the common-mode change. In run 11 of the README that
+reads 87.8 MHz/V at fast_hot, against 213 MHz/V from the code step in run 10,
+7.7 dB lower, as the model review had estimated, and 59 to 103 MHz/V over the
+five corners.
 
 vvar filter pulled down at enable
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -595,8 +597,8 @@ tt.
 Mirror path above its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With vvar filtered, the phase-noise estimate is -112.8 dBc/Hz at fast_hot,
-but the bias mirror through vbn gives -120.1 dBc/Hz at freq_high and
+With vvar filtered, the phase-noise estimate is -112.8 dBc/Hz at fast_hot in
+run 11, but the bias mirror through vbn gives -120.0 dBc/Hz at freq_high and
 -120.2 dBc/Hz at fast_hot against the -122 dBc/Hz of the plan's budget. Its
 noise is the flicker noise of the 0.27/0.13 um reference units (MD with
 24% of the common-mode noise at fast_hot, MG2 and MG1 with 9%). Three ways
@@ -628,7 +630,7 @@ so the supply current rose to 1.267 mA at tt, and the disabled current to
 -116.2 dBc/Hz at freq_high, worse, since the core current and the swing grew
 with the ratio. A fair trial needs a new ratio, a new trickle and the core
 redrawn, so none of the three was kept. The path stays above its budget, at
--120.1 dBc/Hz worst, while the phase_noise_stretch row is met with 4.8 dB.
+-120.0 dBc/Hz worst, while the phase_noise_stretch row is met with 4.8 dB.
 
 Start-up slower with vvar held
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -645,12 +647,13 @@ reference with 10% to spare.
 Supply pushing split by cause
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model now splits pushing among its causes at each corner. At fast_hot it
-reads -37.3 MHz/V on the transistors, of which vvar explains +5.8 MHz/V, the
-tank common mode through the junction capacitances -1.4 MHz/V and the
-varactor's describing function -0.5 MHz/V. The remaining -41.1 MHz/V
-follows the swing (1.17 V of differential amplitude per volt of supply) through
-the pair's own nonlinear capacitances, which the model does not carry. The
+The model now splits pushing among its causes at each corner. In run 11 of
+the README it reads -37.9 MHz/V on the transistors at fast_hot, of which vvar
+explains +5.7 MHz/V, the tank common mode through the junction capacitances
+-1.7 MHz/V and the varactor's describing function -0.3 MHz/V. The remaining
+-41.6 MHz/V follows the swing (1.17 V of differential amplitude per volt of
+supply) through the pair's own nonlinear capacitances, which the model does
+not carry. The
 tank is voltage-limited, so the swing follows vdd. Three attempts were made
 at that largest part with the pushing bench at freq_high, the worst corner:
 
@@ -674,8 +677,8 @@ at that largest part with the pushing bench at freq_high, the worst corner:
 
 Source degeneration works on the swing, but it changes the drawn core and
 costs start-up margin at freq_low, so it was not landed. The pushing stretch
-row stays unmet with 51.1 MHz/V at freq_high as its best figure on the
-landed design.
+row stays unmet with 50.4 MHz/V at freq_high (run 11) as its best figure on
+the landed design.
 
 KVCO window refused at slow_cold with the filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -27,13 +27,14 @@ divide-by-two.
 
 ## Results
 
-All figures below come from run 10, `.ci/run` on a clean clone of commit
-f3b2480, started with `env HOME= CI=true /usr/bin/time -v bash .ci/run`.
-It exited 0 in 49 min 42 s of wall time on an eight-core machine with nothing
-else running, with 197 tests passed, 0 violations from layout/rules.py on the
-drawn core, `SIGNOFF PASS` for signoff/rhotank.toml (20 of 20 rows, both
-faults caught) and `SIGNOFF OPEN` for signoff/vco_core.toml, whose one open
-item is on the pending list.
+All figures below come from run 11, `.ci/run` on a clean clone of commit
+36c0af0, started with `env HOME= CI=true /usr/bin/time -v bash .ci/run`.
+It exited 0 in 20 min 21 s of wall time on an eight-core machine with nothing
+else running, with 220 tests passed, 0 violations from layout/rules.py on the
+drawn core, `SIGNOFF PASS` for signoff/rhotank.toml (21 of 21 rows, both
+faults caught) and `SIGNOFF OPEN` for signoff/vco_core.toml,
+signoff/vco_bias.toml and signoff/vco_buffer.toml, whose one open item each is
+on the pending list.
 
 Every transistor row is simulated with the drawn core extracted from its
 layout (capacitance only, fingers merged by layout/reduce.py) and with the
@@ -45,65 +46,55 @@ sources, the model's budgets and the curves.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
-| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.4316 GHz | tt | 31.6 MHz to the lower end | met |
+| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.4314 GHz | tt | 31.4 MHz to the lower end | met |
 | output_swing, reach between the rails, centre and lowest codes | at least 90% of vdd | 100% | every corner | 10 points | met |
-| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.2881 GHz | freq_high | 92 MHz | met |
-| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.6572 GHz | freq_low | 157 MHz | met |
-| band_overlap (model) | at least 5 MHz | 15.24 MHz, codes 7 and 8 | freq_low | 10.2 MHz | met |
-| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 42.3 MHz/V | freq_low | 5.7% | met |
-| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 112.4 MHz/V | slow_cold | 30% | met |
-| startup (band 0, bias 0, from the disabled state) | at most 50 ns | 25.73 ns (12.3 to 18.6 ns at the other corners) | freq_low | 49% (the 45 ns aim is met) | met |
-| supply_current (band 8, bias 4, with iref) | at most 1.25 mA, typical | 1.2046 mA | tt | 3.6% | met |
-| disabled_current (own row, en at 0, band 15, without iref) | at most 10 uA, typical | 5.30 uA | tt | 47% | met |
-| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 48.50 to 51.83% | freq_low, slow_cold | 3.2 points | met |
-| phase_noise (model estimate) | at most -100 dBc/Hz | -103.5 dBc/Hz | fast_hot | 3.5 dB | met |
-| model_agreement (model against transistors, centre codes) | at most 1.5% | 0.77% | fast_hot | 0.73 points | met |
+| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.2882 GHz | freq_high | 92 MHz | met |
+| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.6571 GHz | freq_low | 157 MHz | met |
+| band_overlap (model) | at least 5 MHz | 15.09 MHz, codes 7 and 8 | freq_low | 10.1 MHz | met |
+| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 41.8 MHz/V | freq_low | 4.5% | met |
+| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 111.0 MHz/V | slow_cold | 31% | met |
+| startup (band 0, bias 0, from the disabled state) | at most 50 ns | 28.48 ns (17.0 to 23.7 ns at the other corners) | freq_low | 43% (the 45 ns aim is met) | met |
+| supply_current (band 8, bias 4, with iref) | at most 1.25 mA, typical | 1.2192 mA | tt | 2.5% | met |
+| disabled_current (own row, en at 0, band 15, without iref) | at most 10 uA, typical | 5.35 uA | tt | 47% | met |
+| frequency_settling (own row, band 0, bias 0, within 1 MHz after enable) | at most 500 ns, at freq_low | 187.7 ns | freq_low | 62% | met |
+| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 48.31 to 51.56% | freq_low, slow_cold | 3.3 points | met |
+| phase_noise (model estimate) | at most -100 dBc/Hz | -112.8 dBc/Hz | fast_hot | 12.8 dB | met |
+| model_agreement (model against transistors, centre codes) | at most 1.5% | 0.76% | fast_hot | 0.74 points | met |
 | device_stress (own row, band 15, bias 7) | at most 1.5 V | 1.488 V | fast_hot | 0.8% | met |
-| duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss, 1.08 V, -40 C, bcs passives, 10 samples) | 45 to 55% | 49.22 to 51.90% | freq_high at 1.08 V | 3.1 points | met |
-| startup_mismatch (own row, 10 samples) | at most 50 ns | 28.11 ns (23.37 to 28.11) | freq_low | 44% | met |
-| startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low) | at most 50 ns | 28.58 and 34.27 ns | freq_low | 31% | met |
-| pushing (stretch) | at most 15 MHz/V | 18.8 to 52.3 MHz/V | freq_high | | missed, stretch |
-| phase_noise_stretch (model estimate) | at most -108 dBc/Hz | -103.5 dBc/Hz | fast_hot | | missed, stretch |
-| core_coverage_high (signoff/vco_core.toml, band 15, 0.2 V) | at least 2.50 GHz | 2.6572 GHz | freq_low | 157 MHz | met on the extracted core, open while the bias and buffers are undrawn |
+| duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss, 1.08 V, -40 C, bcs passives, 10 samples) | 45 to 55% | 49.27 to 51.69% | freq_high at 1.08 V | 3.3 points | met |
+| startup_mismatch (own row, 10 samples) | at most 50 ns | 30.83 ns (25.65 to 30.83) | freq_low | 38% | met |
+| startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low) | at most 50 ns | 33.21 and 45.04 ns | freq_low | 10% | met |
+| phase_noise_stretch (model estimate) | at most -108 dBc/Hz | -112.8 dBc/Hz | fast_hot | 4.8 dB | met, stretch |
+| pushing (stretch) | at most 15 MHz/V | 17.2 to 50.4 MHz/V | freq_high | | missed, stretch |
+| core_coverage_high (signoff/vco_core.toml, band 15, 0.2 V) | at least 2.50 GHz | 2.6571 GHz | freq_low | 157 MHz | met on the extracted core, open while the bias and buffers are undrawn |
+| bias_startup (signoff/vco_bias.toml, vbn within 1% after enable, bias code 0) | at most 50 ns | 37.49 ns | slow_cold | 25% | met on the schematic, open until the bias is drawn |
+| buffer_duty_error (signoff/vco_buffer.toml, one buffer into one divider, 10 samples) | at most 5 points | 2.35 points | fs_low_hot | 2.6 points | met on the schematic, open until the buffer is drawn |
 
-Other figures of run 10: the C-V centre vc lies at 0.587 to 0.631 V (kvco
-bench), the tuning range at band 8 is 59.3 to 66.1 MHz over 0.2 to 1.0 V, the
-model's frequency is 0.04 to 0.77% above or below the transistors', and the
+Other figures of run 11: the C-V centre vc lies at 0.583 to 0.628 V (kvco
+bench), the tuning range at band 8 is 59.2 to 66.1 MHz over 0.2 to 1.0 V, the
+model's frequency is 0.01 to 0.76% above or below the transistors', and the
 drawn core passes the kit's KLayout DRC with zero errors and matches its
 schematic in LVS. The planted faults were caught: bias_base_array on
 supply_current, bank_bit2_five_units (bit 2 of the bank drawn with five units)
 on band_overlap, and bank_unit_via (a via left out under one bank unit) by
-LVS.
+LVS. The model's phase-noise budget per path and its split of pushing by
+cause are in the datasheet.
 
-The crossing runs (Crossings record), outside CI, meet every row beyond the
-sign-off corners. Three cases that missed before the start-up boost and the
-centred buffer (duty at ss, 1.08 V, -40 C with bcs passives, start-up at
-freq_low with a low reference, start-up at freq_low with mismatch) are kept
-as the own rows above.
+The crossing runs (Crossings record), outside CI and judged by signoff on
+their own configuration, meet all 19 of their rows, the frequency settling
+at the five locked corners among them (92.3 to 187.7 ns).
 
-### CPU time of CI
+### Time of CI
 
-Run 10 spent 5,527 CPU-s (5,474.2 user and 52.7 system), 7.9% inside the
-6,000 CPU-seconds that CI is held to. CI runs signoff two simulations at a
-time, as a two-core CI machine would; on this eight-core machine that took
-50 minutes, and on two cores it would take about 46 (CPU time over two).
-The five crossing rows cost about 650 CPU-s in the crossing run (316 for
-ten duty samples at 1.08 V, 283 for ten start-up samples and 56 for the two
-low-reference starts). Start-up records with 4 ps steps instead of 2 ps (32
-against 56 CPU-s for one start-up at freq_low) and a duty window 2 ns
-shorter won back part of it, and run 10 spent 242 CPU-s more than run 9. Design failures records how the budget was reached: the bias was
-redrawn with 44 devices instead of 97, because every device costs the same
-in each transient step, and the start-up boost added only three.
-
-In run 7 (commit db5b421, 5,248 CPU-s) the model bench alone, `signoff sim
-signoff/rhotank.toml model -j 2` on the same circuits, spent 361 CPU-s over
-its five corners; the fault bank_bit2_five_units runs it once more, so the
-model's share was about 720 CPU-s, 14%.
-
-Run 6, the same command on a clean clone of commit 691e78d (the design of run
-4, before the redrawn bias and without the model), spent 7,654 CPU-s in 17 min
-48 s with signoff eight simulations at a time, while short model experiments
-ran on other cores for about five of those minutes.
+Run 11 took 20 min 21 s of wall time and 7,179 CPU-s (7,114.0 user and 64.8
+system) with signoff on all eight cores. signoff/rhotank.toml alone took
+about 15 min of it, and its longest single simulation is the 605 ns
+frequency settling record at freq_low (about 5 min). CPU time is recorded
+here and not gated. It grew from run 10's 5,527 CPU-s with the settling
+row, the three extra model transients per corner, the frequency windows
+2 ns longer and the two block configurations, and because a simulation
+costs more CPU time with eight running at once than with two. Run 10, at two
+simulations at a time, took 49 min 42 s.
 
 ### Runs named in the documents
 
@@ -118,6 +109,7 @@ ran on other cores for about five of those minutes.
 | 8 | `.ci/run` on a clean clone of commit bfc2854, which adds run 7's records and the datasheet; every figure as in run 7, 44 min 45 s | 5,057 |
 | 9 | `.ci/run` on a clean clone of commit 45d028c, after a clean-up of the scripts; every figure as in run 7, 46 min 59 s | 5,285 |
 | 10 | `.ci/run` on a clean clone of commit f3b2480, the start-up boost, the centred buffer and the crossing rows, 49 min 42 s | 5,527 |
+| 11 | `.ci/run` on a clean clone of commit 36c0af0, the filtered vvar and the block configurations, signoff on eight cores, 20 min 21 s | 7,179 |
 
 ## Model
 
@@ -250,8 +242,9 @@ the Crossings record, which CI does not run, with
 `signoff run -j $(nproc) crossings/rhotank_crossings.toml` (`WORKERS=2` runs
 two simulations at a time). `.ci/run` does what CI does: it builds everything, runs the
 tests, measures the two layout rules of layout/rules.py on the core, and runs
-`signoff run` on signoff/rhotank.toml and signoff/vco_core.toml. Open items are
-listed in `signoff/pending`.
+`signoff run -j $(nproc)` on every configuration in signoff/ (rhotank,
+vco_core, vco_bias and vco_buffer). Open items are listed in
+`signoff/pending`.
 
 ## Layout of the repository
 
@@ -260,9 +253,9 @@ listed in `signoff/pending`.
 | cells/ | xschem leaves: vco_pair, vco_tank, vco_bias, vco_buffer |
 | spice/ | vco_core (the drawn cell), the inductor model, the rhotank macro |
 | layout/ | the Magic script of the core, its resistor-marker fix, the netlist reduction, the layout-rule script and the layout picture script |
-| bench/ | testbenches of the macro and of the core; bench/blocks holds block benches, bench/loads the TSPC divider |
+| bench/ | testbenches of the macro, of the core and of the bias and buffer alone (bias.sp, buffer.sp); bench/blocks holds the design testbenches of the blocks, bench/loads the TSPC divider |
 | crossings/ | the crossing configuration and its decks, outside CI |
-| rhotank/ | measurement code used by the benches, and the model |
+| rhotank/ | measurement code used by the benches and the block benches, and the model |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | measurement, model, layout-rule and reduction tests, and planted faults |
 | doc/ | datasheet with its curves and their script, design review table, design failures, crossings record and the layout picture |
