@@ -682,7 +682,8 @@ def run(corner):
     emit("kvco_max_mhz_v", np.abs(slopes).max() / 1e6)
 
     # Pushing and its causes
-    pushing(results[CENTRE_BAND * len(TUNE) + TUNE.index(CENTRE_TUNE)], results[-1], device, swing, slopes)
+    pushing(results[CENTRE_BAND * len(TUNE) + TUNE.index(CENTRE_TUNE)], results[-1], f_model,
+            device, swing, slopes)
 
     # Drift with temperature, supply, process and extraction at the coverage ends
     margins(corner, device, amplitude, names, curves)
@@ -691,7 +692,7 @@ def run(corner):
     phase_noise(corner, device, swing, curves, f_model, names)
 
 
-def pushing(point, other, device, swing, slopes):
+def pushing(point, other, here, device, swing, slopes):
     """Supply pushing of the centre point, split by cause, in MHz/V with sign.
 
     The tank points at the two supplies hold the amplitude of the centre
@@ -704,7 +705,6 @@ def pushing(point, other, device, swing, slopes):
     centre, second = swing["centre"], swing["supply"]
     step = second["vdd"] - centre["vdd"]
     amplitude, amplitude_second = centre["amplitude"], second["amplitude"]
-    here = model_frequency(point, device, amplitude)
     fixed = model_frequency(other, device, amplitude) - here
     slope = slopes[TUNE.index(CENTRE_TUNE) - 1: TUNE.index(CENTRE_TUNE) + 1].mean()
     gate_bias = np.mean(other["vgs"]) - np.mean(point["vgs"])
