@@ -146,6 +146,12 @@ def tuning_slopes(tune, frequencies):
     return np.diff(np.asarray(frequencies, dtype=float)) / np.diff(np.asarray(tune, dtype=float))
 
 
+def centre_slope(slopes):
+    """Mean of the two tuning steps on either side of the centre tune voltage."""
+    index = TUNE.index(CENTRE_TUNE)
+    return float(np.mean(slopes[index - 1:index + 1]))
+
+
 def band_overlap(first, second):
     """Overlap in hertz of the frequency ranges that two codes tune over.
 
@@ -706,7 +712,7 @@ def pushing(point, other, here, device, swing, slopes):
     step = second["vdd"] - centre["vdd"]
     amplitude, amplitude_second = centre["amplitude"], second["amplitude"]
     fixed = model_frequency(other, device, amplitude) - here
-    slope = slopes[TUNE.index(CENTRE_TUNE) - 1: TUNE.index(CENTRE_TUNE) + 1].mean()
+    slope = centre_slope(slopes)
     gate_bias = np.mean(other["vgs"]) - np.mean(point["vgs"])
     vvar = -slope * gate_bias
     swing_part = model_frequency(point, device, amplitude_second) - here
@@ -771,7 +777,7 @@ def phase_noise(corner, device, swing, curves, frequency, names):
     charge = capacitance * centre["amplitude"]
 
     # Low-frequency noise on the varactor drive and on the tank common mode
-    slope = tuning_slopes(TUNE, curves[CENTRE_BAND])[TUNE.index(CENTRE_TUNE) - 1: TUNE.index(CENTRE_TUNE) + 1].mean()
+    slope = centre_slope(tuning_slopes(TUNE, curves[CENTRE_BAND]))
     drive_sensitivity = -0.5 * slope
     up, down = swing["common_up"], swing["common_down"]
     common_sensitivity = (up["frequency"] - down["frequency"]) / (up["common"] - down["common"])
