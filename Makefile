@@ -40,32 +40,37 @@ test: setup
 check: setup netlist layout
 	signoff run $(CONFIG)
 
-# Drawn core
+# Drawn blocks
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_GDS := build/gds/vco_core.gds
+BLOCKS := vco_core vco_bias vco_buffer
+GDS := $(BLOCKS:%=build/gds/%.gds)
+EXTRACTED := $(BLOCKS:%=build/extracted/%.reduced.spice)
 CORE_SCHEMATIC := build/netlist/vco_core.spice
-CORE_EXTRACTED := build/extracted/vco_core.reduced.spice
 
-.PHONY: layout plot
+.PHONY: layout plot rules
 
-layout: $(CORE_GDS) $(CORE_SCHEMATIC) $(CORE_EXTRACTED)
+layout: $(GDS) $(CORE_SCHEMATIC) $(EXTRACTED)
 
-# Draw the core in Magic, then add the resistor marker that Magic leaves out
-$(CORE_GDS): layout/vco_core.tcl layout/extblock.py
+# Draw a block in Magic, then add the resistor marker that Magic leaves out
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
-	rm -f $@ build/gds/vco_core.magic.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl </dev/null
-	$(PYTHON) layout/extblock.py build/gds/vco_core.magic.gds $@
+	rm -f $@ build/gds/$*.magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	$(PYTHON) layout/extblock.py build/gds/$*.magic.gds $@
 
 # Join the core and the two leaves it calls for LVS
 $(CORE_SCHEMATIC): spice/vco_core.spice build/netlist/vco_pair.spice build/netlist/vco_tank.spice
 	cat $^ > $@
 
-# Extract the core with Magic and merge its fingers, which the sign-off
+# Extract a block with Magic and merge its fingers, which the sign-off
 # configurations simulate
-$(CORE_EXTRACTED): $(CORE_GDS) $(CORE_SCHEMATIC) layout/extract.toml layout/reduce.py
-	signoff extract layout/extract.toml vco_core
-	$(PYTHON) layout/reduce.py build/extracted/vco_core.spice $@
+build/extracted/%.reduced.spice: build/gds/%.gds build/netlist/%.spice layout/extract.toml layout/reduce.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/reduce.py build/extracted/$*.spice $@
+
+# Latch-up and wide-line spacing of every drawn block
+rules: $(GDS)
+	for gds in $(GDS); do $(PYTHON) layout/rules.py $$gds || exit 1; done
 
 # Datasheet curves from a sign-off run, named by RUN
 RUN ?= the working tree
@@ -74,9 +79,9 @@ plots:
 	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
 	$(PYTHON) doc/plots.py "$(RUN)" --folder $(RUN_FOLDER)
 
-# Picture of the drawn core
-plot: $(CORE_GDS)
-	$(PYTHON) layout/plot.py $(CORE_GDS) doc/vco_core_layout.png
+# Pictures of the drawn blocks
+plot: $(GDS)
+	for block in $(BLOCKS); do $(PYTHON) layout/plot.py build/gds/$$block.gds doc/$${block}_layout.png; done
 
 clean:
 	rm -rf build
