@@ -39,9 +39,12 @@ ISF_RMS_SQUARED = 0.5
 VARACTOR = "sg13_lv_pmos w=24u l=0.5u ng=12"
 VARACTOR_COUPLING = "cap_cmim w=16u l=16u"
 
-# Devices of vco_bias that make vvar; the rest is the pair's bias mirror
-VVAR_GENERATOR = ("xmc", "xmpm", "xmpl", "xmps", "xmnl", "xmpr", "xmnk", "xmns", "xcv",
-                  "xrf", "xcf", "xmh", "xmby", "xrby", "xcby")
+# Nets of vco_bias that belong to the vvar generator, and those of the mirror
+# and its control where the generator's inner nets stop. Both the schematic
+# and the drawn bias carry these names.
+GENERATOR_NETS = frozenset({"pg", "lvl", "vraw", "sg", "vvar", "dly2", "c1", "c2", "c4"})
+MIRROR_NETS = frozenset({"vdd", "vss", "iref", "en", "bias0", "bias1", "bias2", "vbn", "enb", "dg",
+                         "b0n", "b1n", "b2n", "gsrc", "g1", "g2", "g4", "trk", "dlyn", "boostn"})
 NOISE_GROUPS = ("inductor", "varactor", "switches", "pair", "bias", "buffers", "bench")
 
 # Paths of the phase-noise budget: (name, term, device test)
@@ -334,7 +337,34 @@ def core_groups(netlist_text):
     return groups
 
 
-def noise_group(device, core):
+def bias_groups(netlist_text):
+    """Noise group of each device of vco_bias: varactor for the vvar generator.
+
+    A device belongs to the generator when a channel or resistor terminal
+    lies on a generator net, or on an unnamed net that a generator device
+    reaches the same way, such as the inner nodes of the copy's stacks.
+    """
+    cells = subcircuits(netlist_text)
+    if "vco_bias" not in cells:
+        raise MeasureError("the netlist holds no vco_bias")
+    devices = flatten(cells, "vco_bias")
+    channels = {}
+    for path, nets, model in devices:
+        names = [net.replace(".", "_") for net in nets]
+        channels[path] = [names[0], names[2]] if model.startswith("sg13_") and len(names) >= 3 else names[:2]
+    generator = set(GENERATOR_NETS)
+    members = set()
+    while True:
+        found = {path for path, terminals in channels.items() if generator.intersection(terminals)}
+        if found == members:
+            break
+        members = found
+        for path in members:
+            generator.update(net for net in channels[path] if net not in MIRROR_NETS)
+    return {path: "varactor" if path in members else "bias" for path in channels}
+
+
+def noise_group(device, core, bias):
     """Group of a device named as in a noise record (n.xdut.xcore.x0.nsg13_lv_pmos)."""
     parts = device.split(".")
     path = ".".join(parts[1:-1])
@@ -348,7 +378,9 @@ def noise_group(device, core):
         raise MeasureError(f"core device {device} is not in the netlist")
     if path.startswith("xdut.xbias."):
         leaf = path.split(".")[2]
-        return "varactor" if leaf.startswith(VVAR_GENERATOR) else "bias"
+        if leaf not in bias:
+            raise MeasureError(f"bias device {device} is not in the netlist")
+        return bias[leaf]
     if path.startswith(("xdut.xbuffer", "xdiv")):
         return "buffers"
     if parts[-1] == "rtune":
@@ -768,6 +800,7 @@ def phase_noise(corner, device, swing, curves, frequency, names):
     kelvin = corner.temperature + 273.15
     records = noise_runs(corner, frequency, names)
     groups = core_groups(corner.netlist)
+    bias_group = bias_groups(corner.netlist)
 
     # White noise at the carrier, as a current across the tank
     carrier = records["carrier"]
@@ -793,7 +826,7 @@ def phase_noise(corner, device, swing, curves, frequency, names):
     # Phase noise of each device by term, grouped, and by path
     spectrum = {group: np.zeros_like(offsets) for group in NOISE_GROUPS}
     paths = {name: np.zeros_like(offsets) for name, _, _ in NOISE_PATHS}
-    group_of = {name: noise_group(name, groups)
+    group_of = {name: noise_group(name, groups, bias_group)
                 for name in set(tank_current) | set(control) | set(common)}
     for name, group in group_of.items():
         terms = {"white": white_phase_noise(tank_current.get(name, 0.0), charge, offsets),

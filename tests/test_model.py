@@ -256,11 +256,36 @@ Rfloat0 net_0_29 0 1e15
     groups = model.core_groups(netlist)
     assert groups == {"x0": "pair", "x2": "varactor", "x8": "switches", "x97": "pair",
                       "rfloat0": "switches"}
-    assert model.noise_group("r.xdut.xcore.rfloat0", groups) == "switches"
-    assert model.noise_group("n.xdut.xcore.x2.nsg13_lv_pmos", groups) == "varactor"
-    assert model.noise_group("r.xdut.xcoil.r1", groups) == "inductor"
-    assert model.noise_group("n.xdut.xbias.xmns.nsg13_lv_nmos", groups) == "varactor"
-    assert model.noise_group("n.xdut.xbias.xmd.nsg13_lv_nmos", groups) == "bias"
+    assert model.noise_group("r.xdut.xcore.rfloat0", groups, {}) == "switches"
+    assert model.noise_group("n.xdut.xcore.x2.nsg13_lv_pmos", groups, {}) == "varactor"
+    assert model.noise_group("r.xdut.xcoil.r1", groups, {}) == "inductor"
+
+
+def test_bias_devices_are_grouped_by_their_nets():
+    # An extracted bias: names are lost, the inner node of a copy stack is unnamed
+    netlist = """
+.subckt vco_bias vdd vss iref en bias0 bias1 bias2 vbn vvar
+X0 iref vbn vss vss sg13_lv_nmos w=2.16u l=0.13u ng=8
+X1 pg vbn a_3_5# vss sg13_lv_nmos w=0.27u l=0.13u
+X2 a_3_5# vbn c1 vss sg13_lv_nmos w=0.27u l=0.13u
+X3 c1 b0n gsrc vss sg13_lv_nmos w=2u l=0.13u
+X4 g1 b0n gsrc vss sg13_lv_nmos w=4u l=0.13u
+X5 vraw vvar vss rppd w=0.5u l=3800u
+X6 dlyn enb vss rppd w=0.5u l=114u
+X7 vraw vraw dg dg sg13_lv_pmos w=24u l=0.5u ng=12
+X8 iref dg vss vss sg13_lv_nmos w=15.5u l=8u ng=6
+.ends
+"""
+    groups = model.bias_groups(netlist)
+    assert groups == {"x0": "bias", "x1": "varactor", "x2": "varactor", "x3": "varactor",
+                      "x4": "bias", "x5": "varactor", "x6": "bias", "x7": "varactor", "x8": "bias"}
+    assert model.noise_group("n.xdut.xbias.x2.nsg13_lv_nmos", {}, groups) == "varactor"
+    assert model.noise_group("n.xdut.xbias.x0.nsg13_lv_nmos", {}, groups) == "bias"
+
+
+def test_unknown_bias_device_fails():
+    with pytest.raises(MeasureError, match="not in the netlist"):
+        model.noise_group("n.xdut.xbias.x77.nsg13_lv_nmos", {}, {"x0": "bias"})
 
 
 def budget_paths(name, group):
@@ -283,7 +308,7 @@ def test_noise_paths_hold_one_term_each():
 
 def test_unknown_core_device_fails():
     with pytest.raises(MeasureError, match="not in the netlist"):
-        model.noise_group("n.xdut.xcore.x999.nsg13_lv_pmos", {"x0": "pair"})
+        model.noise_group("n.xdut.xcore.x999.nsg13_lv_pmos", {"x0": "pair"}, {})
 
 
 def test_deck_output_is_read_apart_from_the_notes(tmp_path, monkeypatch):
