@@ -19,10 +19,10 @@ Rbias1 bias1_source bias1 1k
 Rbias2 bias2_source bias2 1k
 Ren en_source en 1k
 
-* Bias with the wire loads that the macro estimates
+* Bias with the routes of spice/rhotank.spice
 Xbias vdd 0 iref en bias0 bias1 bias2 vbn vvar vco_bias
-Cwire_vbn vbn 0 10f
-Cwire_vvar vvar 0 10f
+Cwire_vbn vbn 0 3.3f
+Cwire_vvar vvar 0 2.4f
 
 * MN with its gate resistor and coupling capacitor, as in vco_pair
 XRN gate_n vbn 0 rppd w=0.5u l=13u m=1 b=0

@@ -17,9 +17,10 @@ Rtank tank in {tank_ohm}
 Ven en_source 0 {vdd}
 Ren en_source en 1k
 
-* Buffer into one divider, with the route estimate of the macro
+* Buffer into one divider, with the routes of spice/rhotank.spice
 Xbuffer in clk vdd 0 en vco_buffer
-Cwire_clk clk 0 5f
+Cwire_in in 0 2.3f
+Cwire_clk clk 0 0.8f
 Xdiv clk div vdd_div 0 tspc_div2
 
 .include bench/loads/tspc_div2.spice

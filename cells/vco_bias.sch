@@ -574,11 +574,12 @@ C {devices/lab_pin.sym} 3500 -30 0 0 {name=l_RF_t lab=vraw}
 C {devices/lab_pin.sym} 3500 30 0 0 {name=l_RF_b lab=vvar}
 T {2 Mohm. Far above the pole its own noise
 falls as 1/(sqrt(R) C), so R is large} 3540 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=CF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=CF[1:0] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3900 -30 0 0 {name=l_CF_t lab=vvar}
 C {devices/lab_pin.sym} 3900 30 0 0 {name=l_CF_b lab=vss}
 T {2 pF, a 4 us pole. The varactor gate
-resistors return here} 3940 -10 0 0 0.2 0.2 {}
+resistors return here. It is split in two,
+as the kit's cap_cmim is at most 30 um a side} 3940 -10 0 0 0.2 0.2 {}
 T {vvar hold while disabled} 0 260 0 0 0.35 0.35 {}
 T {The reference current itself runs the hold, through MHL,
 a copy of the replica and its sink, so the hold adds nothing
@@ -610,10 +611,11 @@ C {sg13g2_pr/rppd.sym} 3100 520 0 0 {name=RBY w=0.5e-6 l=870e-6 model=rppd body=
 C {devices/lab_pin.sym} 3100 490 0 0 {name=l_RBY_t lab=dly2}
 C {devices/lab_pin.sym} 3100 550 0 0 {name=l_RBY_b lab=enb}
 T {460 kohm} 3140 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 520 0 0 {name=CBY model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 520 0 0 {name=CBY[1:0] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 490 0 0 {name=l_CBY_t lab=dly2}
 C {devices/lab_pin.sym} 3500 550 0 0 {name=l_CBY_b lab=vss}
-T {2 pF} 3540 510 0 0 0.2 0.2 {}
+T {2 pF, split in two as the kit's
+cap_cmim is at most 30 um a side} 3540 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 520 0 0 {name=MBY l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3920 490 0 1 {name=l_MBY_t lab=vraw}
 C {devices/lab_pin.sym} 3880 520 0 0 {name=l_MBY_g lab=dly2}

@@ -437,9 +437,10 @@ below keep that review's order.
        vco_bias and vco_buffer are schematics.
      - moderate
      - Both blocks get their own configurations of kind analog with their
-       locked rows, run on the schematics until they are drawn.
-     - signoff/vco_bias.toml and signoff/vco_buffer.toml; the pending rows
-       of the three configurations
+       locked rows, and are drawn and extracted, so every row of the macro
+       runs on three extracted leaves.
+     - drc, lvs and pex of signoff/vco_bias.toml and signoff/vco_buffer.toml,
+       and core_coverage_high in signoff/vco_core.toml
    * - 41
      - A filter on vbn holds the start-up timer's code 7 level for about
        1 us, beyond the start-up record.

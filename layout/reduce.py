@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reduced netlist of the extracted core"""
+"""Reduced netlist of an extracted block"""
 
 import argparse
 import re

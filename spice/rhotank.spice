@@ -7,9 +7,24 @@ Xbias vdd vss iref en bias0 bias1 bias2 vbn vvar vco_bias
 Xbuffer_p ind_p out_p vdd vss en vco_buffer
 Xbuffer_n ind_n out_n vdd vss en vco_buffer
 
-* Estimated wire loads of the undrawn blocks
-Cwire_vbn vbn vss 10f
-Cwire_vvar vvar vss 10f
-Cwire_out_p out_p vss 5f
-Cwire_out_n out_n vss 5f
+* Routes between the blocks until the macro is assembled. Each buffer sits
+* 10 um beside a top corner of the core, the bias 10 um right of the core and
+* 10 um below the right buffer, and each output pin on the macro's top edge
+* above its buffer. Over substrate, 0.3 um of Metal4 takes 61 aF/um,
+* 0.3 um of Metal2 75 aF/um and 2 um of TopMetal2 69 aF/um (the kit's Magic
+* extraction rules).
+
+* vbn, 54 um of Metal4 to the RN head at the core's top right
+Cwire_vbn vbn vss 3.3f
+
+* vvar, 40 um of Metal4 to the end of the varactor bias bar
+Cwire_vvar vvar vss 2.4f
+
+* Tank nodes to the buffer inputs, 33 um of TopMetal2 from each spine
+Cwire_in_p ind_p vss 2.3f
+Cwire_in_n ind_n vss 2.3f
+
+* Outputs, 10 um of Metal2 up to the pins
+Cwire_out_p out_p vss 0.8f
+Cwire_out_n out_n vss 0.8f
 .ends rhotank
