@@ -341,8 +341,9 @@ def bias_groups(netlist_text):
     """Noise group of each device of vco_bias: varactor for the vvar generator.
 
     A device belongs to the generator when a channel or resistor terminal
-    lies on a generator net, or on an unnamed net that a generator device
-    reaches the same way, such as the inner nodes of the copy's stacks.
+    lies on a generator net, or on a net outside the mirror's that a
+    generator device reaches the same way, such as the inner nodes of the
+    copy's stacks.
     """
     cells = subcircuits(netlist_text)
     if "vco_bias" not in cells:
