@@ -21,8 +21,7 @@ a time. signoff judges the configuration as any other. It simulates each row
 at the corners that the row names, with 10 mismatch samples where the row has
 samples, and writes its report to build/signoff/rhotank_crossings/. Only a
 last line of SIGNOFF PASS means that every row was met. As in the sign-off,
-the bias and the buffers are schematics, so signoff prints the rows as met on
-the schematic.
+the three blocks are simulated as extracted from their layouts.
 
 The configuration keeps its own corners and does not include the locked
 limits. A locked row without corners would then run at every crossing corner,
@@ -153,15 +152,15 @@ rows of a case cost one set of samples.
 Results
 -------
 
-The run recorded here is ``make crossings`` on the working tree whose circuits
-and benches are those of commit 2add781 (the filtered vvar of Design failures),
-that is ``signoff run -j 8 crossings/rhotank_crossings.toml`` on an eight-core
-machine with nothing else running. It ended with SIGNOFF PASS: 19 of 19 rows
-met, in 19 min 20 s of wall time and 8,176 CPU-s. The table is signoff's own
+The run recorded here is ``signoff run -j 8 crossings/rhotank_crossings.toml``
+on the clean clone of commit 552b7ab that made run 12 of the README, with the
+three blocks drawn and extracted, on an eight-core machine. Three model
+simulations of other work ran beside it for about its first ten minutes. It
+ended with SIGNOFF PASS: 19 of 19 rows met, in 24 min 50 s of wall time and
+10,000 CPU-s. The table is signoff's own
 (build/signoff/rhotank_crossings/spec/table.md), with its Status column left
-out because every row reads "met on the schematic": the bias and the buffers
-are schematics there, as in the sign-off. report.json in the same folder holds
-every value.
+out because every row reads "met". report.json in the same folder holds every
+value.
 
 .. list-table::
    :header-rows: 1
@@ -176,18 +175,18 @@ every value.
      - Greatest
    * - Least duty cycle of either output into the divider load, with mismatch, sf and fs
      - at least 45
-     - 47.846
+     - 47.801
      - %
-     - fs_low_hot sample 4
-     - 47.846
-     - 49.983
+     - fs_low_hot sample 9
+     - 47.801
+     - 49.617
    * - Greatest duty cycle of either output into the divider load, with mismatch, sf and fs
      - at most 55
-     - 50.98
+     - 50.469
      - %
-     - sf_high_hot sample 9
-     - 48.596
-     - 50.98
+     - fs_low_cold sample 5
+     - 48.83
+     - 50.469
    * - Least swing of either output at the divider clock input, share of vdd, sf and fs
      - at least 90
      - 100
@@ -197,25 +196,25 @@ every value.
      - 100
    * - Start-up at band code 0 and bias code 0, sf and fs
      - at most 50
-     - 25.919
+     - 26.003
      - ns
      - fs_low_hot
-     - 18.328
-     - 25.919
+     - 18.844
+     - 26.003
    * - Least duty cycle of either output into the divider load, with mismatch, 1.08 V with either passive extreme
      - at least 45
-     - 48.082
+     - 48.123
      - %
-     - fast_hot_low_bcs sample 4
-     - 48.082
-     - 51.214
+     - slow_cold_bcs sample 9
+     - 48.123
+     - 50.574
    * - Greatest duty cycle of either output into the divider load, with mismatch, 1.08 V with either passive extreme
      - at most 55
-     - 51.693
+     - 51.648
      - %
-     - slow_cold_bcs sample 3
-     - 48.787
-     - 51.693
+     - slow_cold_bcs sample 5
+     - 48.903
+     - 51.648
    * - Least swing of either output at the divider clock input, share of vdd, 1.08 V with either passive extreme
      - at least 90
      - 100
@@ -232,11 +231,11 @@ every value.
      - 100
    * - Start-up at band code 0 and bias code 0, 1.08 V with either passive extreme
      - at most 50
-     - 28.477
+     - 28.561
      - ns
      - freq_low
-     - 19.207
-     - 28.477
+     - 19.274
+     - 28.561
    * - Least swing of either output at the divider clock input, share of vdd, res and cap at opposite extremes
      - at least 90
      - 100
@@ -246,73 +245,74 @@ every value.
      - 100
    * - Band code 0 at the tuning extreme that gives the lowest frequency, res and cap at opposite extremes
      - at most 2.38
-     - 2.2918
+     - 2.2866
      - GHz
      - ss_res_wcs_cap_bcs
-     - 2.1022
-     - 2.2918
+     - 2.0983
+     - 2.2866
    * - Band code 15 at the tuning extreme that gives the highest frequency, res and cap at opposite extremes
      - at least 2.5
-     - 2.6473
+     - 2.639
      - GHz
      - ff_res_bcs_cap_wcs
-     - 2.6473
-     - 2.8501
+     - 2.639
+     - 2.8389
    * - Start-up at band code 0 and bias code 0, res and cap at opposite extremes
      - at most 50
-     - 22.767
+     - 22.837
      - ns
      - tt_res_bcs_cap_wcs
-     - 19.601
-     - 22.767
+     - 19.805
+     - 22.837
    * - First start-up of the second-enable record, band code 0, bias code 0
      - at most 50
-     - 28.477
+     - 28.561
      - ns
      - freq_low
-     - 17.048
-     - 28.477
+     - 17.11
+     - 28.561
    * - Start-up from a second enable edge after 100 ns off, band code 0, bias code 0
      - at most 50
-     - 24.698
+     - 25.247
      - ns
      - freq_low
-     - 16.614
-     - 24.698
+     - 16.674
+     - 25.247
    * - Start-up at band 0 and bias code 0 with the reference current 10% low
      - at most 50
-     - 33.212
+     - 33.304
      - ns
      - freq_low
-     - 25.595
-     - 33.212
+     - 25.669
+     - 33.304
    * - Start-up at band 0 and bias code 0 with the reference current 20% low
      - at most 50
-     - 45.036
+     - 43.731
      - ns
      - freq_low
-     - 30.322
-     - 45.036
+     - 28.519
+     - 43.731
    * - Start-up at band 0 and bias code 0 from the disabled state, with mismatch
      - at most 50
-     - 30.834
+     - 33.763
      - ns
-     - freq_low sample 8
-     - 25.651
-     - 30.834
+     - freq_low sample 7
+     - 27.615
+     - 33.763
    * - Enable to every cycle within 1 MHz of the steady frequency, band 0, bias code 0, 0.6 V tune
      - at most 500
-     - 187.71
+     - 197.53
      - ns
      - freq_low
-     - 92.29
-     - 187.71
+     - 102.94
+     - 197.53
 
-The frequency_settling row reads 92.3 to 187.7 ns over the five locked
+The frequency_settling row reads 102.9 to 197.5 ns over the five locked
 corners, so the 500 ns row of the sign-off, held at freq_low, has the most
-margin left at the others. The earlier run of the old runner (commit 5eda7c6,
-7,838 CPU-s) read 416 ns at freq_low for the same figure, before vvar was
-filtered and its generator strengthened.
+margin left at the others. The run before it, on the schematic bias and
+buffers of commit 2add781, read 92.3 to 187.7 ns, and the earlier run of the
+old runner (commit 5eda7c6, 7,838 CPU-s) read 416 ns at freq_low, before vvar
+was filtered and its generator strengthened.
 
 Misses mended
 -------------

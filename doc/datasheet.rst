@@ -26,7 +26,7 @@ Block diagram
           |  MP / MN    |---+-----| inductor  |----+---+---| varactor pair  |<- band0..band3
           |  pair       |   |     | 8 nH, Q10 |    |       | 4-bit MIM bank |
           +------+------+   |     +-----------+    |       +----------------+
-                 | vbn      |      (yours)         |        vco_core (drawn)
+                 | vbn      |      (yours)         |        vco_core
           +------+------+   |  +------------+      |  +------------+
     iref->|  vco_bias   |   +->| vco_buffer |      +->| vco_buffer |
     bias*>|  3-bit      |      +-----+------+         +-----+------+
@@ -143,11 +143,11 @@ Every row below is judged at the five corners of the sign-off (tt;
 slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs;
 freq_high: ss, 1.32 V, -40 C, bcs; freq_low: ff, 1.08 V, 85 C, wcs) unless it
 names its corners, and all but the pushing stretch row are met, with the
-drawn core extracted from its layout (capacitance only) and the bias and
-buffers as schematics. The source column says where each figure comes from:
-the transistors with the extracted core ("extracted layout"), the schematic
-of a block alone ("schematic"), or the model, which is built from simulations
-of the same netlists. All figures come from run 11 of the README.
+core, the bias and the buffers extracted from their layouts (capacitance
+only). The source column says where each figure comes from: the transistors
+with the three extracted blocks ("extracted layout"), or the model, which is
+built from simulations of the same netlists. All figures come from run 12 of
+the README.
 
 .. list-table::
    :header-rows: 1
@@ -161,9 +161,9 @@ of the same netlists. All figures come from run 11 of the README.
      - Source
    * - centre_frequency (band 8, bias code 4, 0.6 V)
      - 2.40 to 2.4835 GHz, at tt
-     - 2.4314 GHz
+     - 2.4251 GHz
      - tt
-     - 31.4 MHz to the lower end
+     - 25.1 MHz to the lower end
      - extracted layout
    * - output_swing (reach between the rails, centre and lowest codes)
      - at least 90% of vdd
@@ -173,45 +173,45 @@ of the same netlists. All figures come from run 11 of the README.
      - extracted layout
    * - coverage_low (band 0 at 1.0 V)
      - at most 2.38 GHz
-     - 2.2882 GHz
+     - 2.2827 GHz
      - freq_high
-     - 92 MHz
+     - 97 MHz
      - extracted layout
    * - coverage_high (band 15 at 0.2 V)
      - at least 2.50 GHz
-     - 2.6571 GHz
+     - 2.6491 GHz
      - freq_low
-     - 157 MHz
+     - 149 MHz
      - extracted layout
    * - band_overlap (adjacent codes, 0.2 to 1.0 V)
      - at least 5 MHz
-     - 15.09 MHz (codes 7 and 8)
+     - 14.99 MHz (codes 7 and 8)
      - freq_low
-     - 10.1 MHz
+     - 10.0 MHz
      - model
    * - kvco_min and kvco_max (band 8, bias codes 0, 4 and 7, 0.2 V steps)
      - 40 to 160 MHz/V
-     - 41.8 and 111.0 MHz/V
+     - 41.5 and 109.7 MHz/V
      - freq_low, slow_cold
-     - 4.5% and 31%
+     - 3.8% and 31%
      - extracted layout
    * - startup (band 0, bias code 0, from the disabled state)
      - at most 50 ns
-     - 28.48 ns
+     - 28.56 ns
      - freq_low
      - 43%
      - extracted layout
    * - supply_current (band 8, bias code 4, with iref)
      - at most 1.25 mA, at tt
-     - 1.2192 mA
+     - 1.2309 mA
      - tt
-     - 2.5%
+     - 1.5%
      - extracted layout
    * - duty_min and duty_max (10 mismatch samples, centre and lowest codes)
      - 45 to 55%
-     - 48.31 and 51.56%
+     - 48.37 and 51.46%
      - freq_low, slow_cold
-     - 3.3 points
+     - 3.4 points
      - extracted layout
    * - phase_noise (1 MHz offset, centre codes, 0.6 V)
      - at most -100 dBc/Hz
@@ -221,13 +221,13 @@ of the same netlists. All figures come from run 11 of the README.
      - model
    * - model_agreement (model against transistor frequency, centre codes)
      - at most 1.5%
-     - 0.76%
+     - 0.77%
      - fast_hot
-     - 0.74 points
+     - 0.73 points
      - model and extracted layout
    * - pushing (stretch)
      - at most 15 MHz/V
-     - 50.4 MHz/V
+     - 49.4 MHz/V
      - freq_high
      - missed
      - extracted layout
@@ -239,9 +239,9 @@ of the same netlists. All figures come from run 11 of the README.
      - model
    * - device_stress (own row, band 15, bias code 7)
      - at most 1.5 V
-     - 1.488 V
+     - 1.486 V
      - fast_hot
-     - 0.8%
+     - 1.0%
      - extracted layout
    * - disabled_current (own row, en at 0, band 15, without iref)
      - at most 10 uA, at tt
@@ -251,58 +251,60 @@ of the same netlists. All figures come from run 11 of the README.
      - extracted layout
    * - frequency_settling (own row, band 0, bias code 0, within 1 MHz after enable)
      - at most 500 ns, at freq_low
-     - 187.7 ns
+     - 197.5 ns
      - freq_low
-     - 62%
+     - 60%
      - extracted layout
    * - core_coverage_high (the core's own sign-off, band 15 at 0.2 V)
      - at least 2.50 GHz
-     - 2.6571 GHz
+     - 2.6491 GHz
      - freq_low
-     - 157 MHz
+     - 149 MHz
      - extracted layout
    * - bias_startup (the bias's own sign-off, vbn within 1% after enable, bias code 0)
      - at most 50 ns
-     - 37.49 ns
+     - 39.29 ns
      - slow_cold
-     - 25%
-     - schematic
+     - 21%
+     - extracted layout
    * - buffer_duty_error (the buffer's own sign-off, one buffer into one divider, 10 mismatch samples, with sf and fs)
      - at most 5 points
-     - 2.35 points
-     - fs_low_hot
+     - 2.44 points
+     - slow_cold
      - 2.6 points
-     - schematic
+     - extracted layout
    * - duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss, 1.08 V, -40 C, bcs passives, 10 mismatch samples)
      - 45 to 55%
-     - 49.27 and 51.69%
+     - 48.12 and 51.65%
      - freq_high at 1.08 V
-     - 3.3 points
+     - 3.1 points
      - extracted layout
    * - startup_mismatch (own row, 10 mismatch samples)
      - at most 50 ns
-     - 30.83 ns
+     - 33.76 ns
      - freq_low
-     - 38%
+     - 32%
      - extracted layout
    * - startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low)
      - at most 50 ns
-     - 33.21 and 45.04 ns
+     - 33.30 and 43.73 ns
      - freq_low
-     - 10%
+     - 12.5%
      - extracted layout
 
-Other figures of run 11: the tuning range at band 8 (kvco bench) is 59.2 to
-66.1 MHz over 0.2 to 1.0 V, the centre of the C-V curve (vc) lies at 0.583 to
-0.628 V, the model's temperature drift at band 8 is -45 to +50 ppm/C across
-the corners, and the drawn core reads 4.4 to 4.9% lower in frequency than its
-schematic.
+Other figures of run 12: the tuning range at band 8 (kvco bench) is 58.7 to
+65.3 MHz over 0.2 to 1.0 V, the centre of the C-V curve (vc) lies at 0.583 to
+0.629 V, the model's temperature drift at band 8 is -46 to +50 ppm/C across
+the corners, and the three drawn blocks read 4.4 to 4.9% lower in frequency
+than their schematics. Eight rows moved by more than a tenth of their margin
+when the bias and the buffers were drawn (Design failures, Rows on the drawn
+bias and buffers).
 
 Curves
 ------
 
 The curves below are drawn by doc/plots.py from the figures and records of
-run 11 and are marked as generated.
+run 12 and are marked as generated.
 
 .. figure:: tuning_curves.png
 
@@ -320,11 +322,6 @@ run 11 and are marked as generated.
    0, the slowest start-up (extracted layout). en rises at 5 ns and the row
    allows until 55 ns.
 
-.. figure:: vco_core_layout.png
-
-   The drawn core, made by layout/plot.py from the GDS that layout/vco_core.tcl
-   builds.
-
 Phase noise
 -----------
 
@@ -337,7 +334,7 @@ swing C times the amplitude that the transistor transient reaches. Noise at
 low offsets, flicker noise included, enters as frequency noise: on the
 varactor drive through KVCO/2 per gate, and on the tank common mode through
 the sensitivity that two transistor transients give when 25 uA of
-common-mode current is injected into the tank either way (59 to 103 MHz/V
+common-mode current is injected into the tank either way (62 to 116 MHz/V
 over the corners).
 
 vvar reaches the varactor gates through a 2 Mohm and 2 pF low-pass filter, so
@@ -356,28 +353,28 @@ decade above about 40 kHz. The budget per path, as the model prints it:
    * - Tune line (the bench's 10 kohm loop-filter resistance)
      - about -120
      - -124.0
-     - -123.1 (freq_low)
-     - -124.2
+     - -123.2 (freq_low)
+     - -124.3
    * - Varactor gate resistors
      - -124
      - -128.7
      - -127.0 (freq_low)
-     - -128.5
+     - -128.6
    * - vvar generator and its filter
      - -122
-     - -127.4
-     - -127.4 (fast_hot)
-     - -128.4
+     - -127.5
+     - -127.5 (fast_hot)
+     - -128.5
    * - Pair through the tank common mode
      - -117
      - -117.1
-     - -117.1 (fast_hot)
-     - -117.8
+     - -116.4 (freq_high)
+     - -117.1
    * - Bias mirror through vbn
      - -122
      - -120.2
-     - -120.0 (freq_high)
-     - -120.8
+     - -119.0 (freq_high)
+     - -120.2
    * - White noise at the carrier
      - about -118
      - -118.2
@@ -387,25 +384,29 @@ decade above about 40 kHz. The budget per path, as the model prints it:
      - -112
      - -112.8
      - -112.8 (fast_hot)
-     - -113.2
+     - -112.9
 
-Every path meets its budget except the bias mirror, which stays 2 dB above
-it at fast_hot and freq_high. Its noise is the flicker noise of the small
-reference units, and the three ways tried to lower it are in Design failures
-(Mirror path above its budget). The largest single source is now the MP gate
+Every path meets its budget except the two through the tank common mode at
+freq_high: the bias mirror stays 2 dB above its budget at fast_hot and 3 dB
+at freq_high, and the pair 0.6 dB at freq_high. The mirror's noise is the
+flicker noise of the small reference units, and the three ways tried to
+lower it are in Design failures (Mirror path above its budget). Both paths
+scale with the common-mode sensitivity, which the capacitance of the drawn
+bias on vbn raised from 92 to 116 MHz/V at freq_high (Design failures, Rows
+on the drawn bias and buffers). The largest single source is now the MP gate
 resistor, whose thermal noise moves the tank common mode. The plot below
 gives the spectrum with the share of each group of devices.
 
-The estimate has known errors. The model's KVCO at the centre code is 5.5 to
-10% below the transistors', which makes the varactor paths up to 0.9 dB
+The estimate has known errors. In run 11 the model's KVCO at the centre code
+was 5.5 to 10% below the transistors', which makes the varactor paths up to 0.9 dB
 optimistic, and adding the paths as powers moves the total by up to 0.8 dB
 either way. No transient-noise simulation checks the absolute level.
 
 As an outside check, Leeson's formula without its flicker corner, fed with
-the amplitude of the transistor transient (1.149 V differential at tt), the
-tank conductance (1.21 mS, from the thermal noise of everything but the pair)
-and the noise factor that .noise gives (4.22), gives -118.4 dBc/Hz at 1 MHz
-at tt, against the model's -113.2 dBc/Hz. The gap of 4.9 dB is the
+the amplitude of the transistor transient (1.152 V differential at tt), the
+tank conductance (1.19 mS, from the thermal noise of everything but the pair)
+and the noise factor that .noise gives (4.27), gives -118.4 dBc/Hz at 1 MHz
+at tt, against the model's -112.9 dBc/Hz. The gap of 5.5 dB is the
 low-frequency noise above, which Leeson's white-noise form leaves out: with
 the same inputs, the formula equals the model's white term exactly.
 
@@ -413,7 +414,7 @@ Supply pushing
 --------------
 
 The model splits the pushing of the centre point by cause, with its sign
-(pushing_*_mhz_v of run 11, MHz/V):
+(pushing_*_mhz_v of run 12, MHz/V):
 
 .. list-table::
    :header-rows: 1
@@ -426,38 +427,38 @@ The model splits the pushing of the centre point by cause, with its sign
      - freq_high
      - freq_low
    * - Transistors, whole
-     - -38.8
-     - -17.2
-     - -37.9
-     - -50.4
-     - -28.3
+     - -38.3
+     - -17.1
+     - -38.4
+     - -49.4
+     - -28.9
    * - vvar following vdd
      - +5.5
-     - +5.7
-     - +5.7
-     - +4.3
+     - +5.6
+     - +5.6
+     - +4.2
      - +7.1
    * - Tank common mode through the junction capacitances
-     - -3.7
-     - +1.0
-     - -1.7
-     - -5.5
-     - -1.9
+     - -1.1
+     - +1.3
+     - +1.4
+     - -3.2
+     - +0.5
    * - Swing through the varactor's describing function
      - +0.5
-     - +1.7
+     - +1.6
      - -0.3
      - -0.8
      - +2.5
    * - Residual, the swing through the pair's own capacitances
-     - -41.1
-     - -25.6
-     - -41.6
-     - -48.4
-     - -36.0
+     - -43.2
+     - -25.7
+     - -45.0
+     - -49.7
+     - -38.9
 
 The tank is voltage-limited, so its differential amplitude grows 1.17 to
-1.43 V for each volt of supply, and the frequency falls with it. Source degeneration
+1.44 V for each volt of supply, and the frequency falls with it. Source degeneration
 of MP brought the pushing at freq_high to 24.3 MHz/V (50 ohm) and
 13.5 MHz/V (100 ohm) on the schematic core, at a cost in start-up margin at
 freq_low (Design failures, Supply pushing split by cause), and is not part of
@@ -469,8 +470,8 @@ Frequency margin
 The model splits the margin of each coverage end among process, supply,
 temperature and extraction. Each share is the shift of the model frequency
 when that condition moves from typical (tt, 1.2 V, 27 C) to the corner. The
-extraction share is the shift from the schematic core to the drawn one at the
-corner.
+extraction share is the shift from the schematics of the three blocks to
+their extracted layouts at the corner.
 
 .. list-table::
    :header-rows: 1
@@ -484,102 +485,173 @@ corner.
      - Temperature
      - Extraction
    * - low, freq_high
-     - 85.1 MHz
-     - 181.3
-     - -100.8
-     - +0.1
-     - +4.6
-     - +65.3
+     - 89.9 MHz
+     - 185.6
+     - -100.2
+     - 0.0
+     - +4.5
+     - +64.8
    * - low, fast_hot
-     - 87.9 MHz
-     - 183.9
-     - -93.0
-     - +0.2
-     - -3.3
-     - +64.9
+     - 92.3 MHz
+     - 188.3
+     - -92.7
+     - 0.0
+     - -3.2
+     - +64.4
    * - high, freq_low
-     - 176.6 MHz
-     - 260.0
-     - -88.3
-     - -1.0
+     - 168.2 MHz
+     - 250.9
+     - -87.3
+     - -1.2
      - +5.8
-     - -173.2
+     - -171.5
    * - high, slow_cold
-     - 186.3 MHz
-     - 275.5
-     - -84.2
-     - -0.8
-     - -4.2
-     - -175.1
+     - 177.3 MHz
+     - 266.3
+     - -83.7
+     - -1.0
+     - -4.3
+     - -173.2
 
 The low end is band 0 at 1.0 V against 2.38 GHz, and the high end band 15
 at 0.2 V against 2.50 GHz, from the model, in MHz. The margin is the typical
 margin plus the process, supply and temperature shares. The extraction share
-is already inside the typical margin, which is taken on the drawn core: the
-wiring of the drawn core lowers every frequency, which helps the low end and
-costs the high end. The model's coverage ends agree with the transistors to
-within 7 MHz at the low end and 20 MHz at the high end (2.2949 against
-2.2882 GHz at freq_high, 2.6766 against 2.6571 GHz at freq_low).
+is already inside the typical margin, which is taken on the drawn blocks:
+their wiring lowers every frequency, which helps the low end and costs the
+high end. The model's coverage ends agree with the transistors to
+within 8 MHz at the low end and 19 MHz at the high end (2.2901 against
+2.2827 GHz at freq_high, 2.6681 against 2.6491 GHz at freq_low).
 
-Area
-----
+Layout
+------
 
-The drawn core measures 98.4 by 149.7 um, and its sign-off prints
-vco_core.area_um2 = 14,730 in run 11. The blocks that are not drawn are
-estimated from their device list, not from a layout:
+The three blocks are drawn by short Magic scripts (layout/vco_core.tcl,
+layout/vco_bias.tcl and layout/vco_buffer.tcl) from the kit's device
+procedures. Each passes the kit's KLayout DRC with zero errors and matches its
+schematic in LVS, and each is extracted for capacitance only, with its fingers
+and resistor segments merged by layout/reduce.py. Every row above runs on the
+three extracted netlists. The areas are those that the sign-off of run 12
+prints (CELL.area_um2):
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 18 20 14 48
 
    * - Block
-     - Estimated area
-     - Basis
+     - Size
+     - Area
+     - Contents
+   * - vco_core
+     - 98.4 by 149.7 um
+     - 14,730 um2
+     - pair, coupling capacitors and gate resistors, varactors with their
+       coupling and bias resistors, fixed capacitor, bank with its
+       switches, drivers and dividers
    * - vco_bias
-     - about 6,000 um2
-     - 50 MOS, most small, with the hold's 15.5/8 um level diode; the vvar
-       filter (a 2 Mohm rppd of 3,800 um and a 36.5 um square MIM), the
-       bypass timer (an 870 um rppd and a 36.5 um square MIM) and the
-       start-up timer (an 18.3 um square MIM and a 114 um rppd). The MIMs
-       can sit over the resistors and devices
-   * - vco_buffer, both
-     - about 800 um2
-     - per side a 5.8 um square MIM, a 100 um rppd folded in about
-       100 um2, and six small MOS
-   * - inductor
-     - about 90,000 um2
-     - your 8 nH coil, outside the macro. A square spiral of four turns,
-       10 um wide at 2 um spacing and 300 um across, gives 8.0 nH by the
-       modified Wheeler formula; whether it reaches a Q of 10 is not checked
+     - 103.4 by 89.9 um
+     - 9,323 um2
+     - reference diode and its switched groups, enable and control logic,
+       start-up boost, vvar generator with its hold, filter and bypass timer
+   * - vco_buffer
+     - 29.5 by 10.3 um
+     - 304 um2
+     - one side: C1, R1 in eight folded segments and the two inverters
 
-So the macro without its inductor takes about 21,500 um2, and the coil
-about four times as much.
+In the bias, the units of the reference diode (MD, MG4, MG2, MG1) and of the
+vvar copy (MC8A to MC1) form one row of 24 identical 0.27/0.13 um devices at a
+1.1 um pitch, with two dummies at each end and every group placed
+symmetrically about the row's centre. The units share MN's length and gate
+orientation but not its 3.6 um finger width. One MN finger is wider than the
+whole code 4 diode (2.97 um), so units of MN's width would need a reference
+current about 13 times larger. The width difference between the two cells is
+carried by the models at every corner, and so by every row. The generator's
+PMOS mirror (MPM, MPL, MPS) is one interdigitated row of 28 fingers, the sink
+pair (MNK, MNS) one device of 8 fingers with MNK outside, and the replica MPR
+and its hold copy MHR each sit in a well of their own. The filter and timer
+resistors and capacitors lie in their own band above the arrays, the
+capacitors over the resistors with their bottom plates on vss. CF and CBY are
+each two 25.8 um MIMs in parallel, because the kit's MIM is at most 30 um a
+side.
 
-What is not drawn
------------------
+The buffer places C1, then R1, then the two inverters in three columns (M2
+over M1, MPU over MF, M4 over M3), with in on TopMetal1 at one edge and out on
+Metal2 at the other. The p and n sides use the same cell, the n side mirrored,
+so their coupling capacitors and feedback resistors are alike.
 
-Only the core is drawn: the pair, the coupling capacitors and gate resistors,
-the varactors with their coupling and bias resistors, the fixed capacitor, the
-bank with its switches, drivers and dividers. The bias (vco_bias) and the two
-buffers (vco_buffer) are schematics, simulated with estimated wire loads, and
-the inductor is a lumped model (8 nH with 12.3 ohm in series) because the kit
-has no inductor model and the extraction has no inductance. The extraction is
-capacitance only: the estimated resistance of the tank routes and its effect
-on Q are given in the design failures record.
+.. figure:: vco_core_layout.png
+
+   vco_core, from the GDS that layout/vco_core.tcl builds (layout/plot.py).
+
+.. figure:: vco_bias_layout.png
+
+   vco_bias, from the GDS that layout/vco_bias.tcl builds.
+   The passive band is at the top, the unit row and the switches in the
+   middle, the logic along the bottom.
+
+.. figure:: vco_buffer_layout.png
+
+   vco_buffer, one side, from the GDS that layout/vco_buffer.tcl builds.
+
+The macro itself is not assembled yet. Its routes between the blocks are
+estimated in spice/rhotank.spice from this placement: each buffer 10 um
+beside a top corner of the core, mirrored about the core's axis; the bias
+10 um right of the core and 10 um below the right buffer; the output pins on
+the top edge above the buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Net
+     - Route
+     - Load in the sign-off
+   * - vbn
+     - 54 um of Metal4 to the RN head
+     - 3.3 fF
+   * - vvar
+     - 40 um of Metal4 to the varactor bias bar
+     - 2.4 fF
+   * - ind_p, ind_n to the buffers
+     - 33 um of TopMetal2 from each spine
+     - 2.3 fF each
+   * - out_p, out_n
+     - 10 um of Metal2 to the pins
+     - 0.8 fF each
+
+The outline is then 251 by 150 um, about 37,600 um2, of which the drawn
+blocks take 24,700 um2 and the rest is routing channels and the supply, band
+and bias pins along the bottom edge. Your 8 nH coil comes on top: a square
+spiral of four turns, 10 um wide at 2 um spacing and 300 um across, gives
+8.0 nH by the modified Wheeler formula (about 90,000 um2); whether it reaches
+a Q of 10 is not checked.
+
+Each femtofarad more on out_p or out_n adds about 2.9 uA to the supply
+current (C V f at 2.45 GHz), against the supply_current row's margin of
+19 uA at tt in run 12, so keep each divider against its output pin.
+
+The inductor is a lumped model (8 nH with 12.3 ohm in series), because the
+kit has no inductor model and the extraction has no inductance. The
+estimated resistance of the tank routes and its effect on Q are given in the
+design failures record.
 
 Known limits
 ------------
 
-- The pushing stretch row is missed on the transistors (17.2 to 50.4 MHz/V
+- The pushing stretch row is missed on the transistors (17.1 to 49.4 MHz/V
   against 15 MHz/V). The tank swings from rail to rail, so its amplitude
   follows vdd, and the pair's own capacitances move the frequency with it
   (Supply pushing).
-- The bias mirror's phase-noise path is 2 dB above its budget, although the
-  total meets the phase_noise_stretch row with 4.8 dB. The figure is an
-  estimate.
+- Two phase-noise paths through the tank common mode miss their budgets at
+  freq_high, the bias mirror by 3 dB and the pair by 0.6 dB, although the
+  total meets the phase_noise_stretch row with 4.8 dB. The drawn bias puts
+  more capacitance on vbn, which raises the common-mode sensitivity there
+  (Design failures). The figures are estimates.
+- The supply current grows by about 2.9 uA for each femtofarad on an output,
+  and the supply_current row holds with 0.8 fF of route on each.
 - The steady-state benches start from the enabled operating point with a
   kick, and the common-mode shift after the kick charges the vvar filter, so
   they read vvar up to 9 mV low and the frequency up to about 0.5 MHz from
   its fully settled value at fast_hot (Design failures).
-- The buffers, the bias and the inductor are not drawn, and the core's route
-  resistance is estimated, not extracted.
+- The macro is not assembled, so the routes between its blocks are estimated
+  from their placement, and the inductor is not drawn. The route resistance
+  is estimated, not extracted.

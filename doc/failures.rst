@@ -677,8 +677,8 @@ at that largest part with the pushing bench at freq_high, the worst corner:
 
 Source degeneration works on the swing, but it changes the drawn core and
 costs start-up margin at freq_low, so it was not landed. The pushing stretch
-row stays unmet with 50.4 MHz/V at freq_high (run 11) as its best figure on
-the landed design.
+row stays unmet. Its best figure on the landed design is 49.4 MHz/V at
+freq_high in run 12, with the three blocks drawn (50.4 MHz/V in run 11).
 
 KVCO window refused at slow_cold with the filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -690,3 +690,96 @@ measurement allows, where the design before it read 0.0096%. The osc,
 coverage, kvco, pushing and core benches and the model's transients now end
 2 ns later (23 ns, the last 11 ns kept), and the same kvco run then passed
 with 50.4 MHz/V least at slow_cold.
+
+Rows on the drawn bias and buffers
+----------------------------------
+
+Drawing vco_bias and vco_buffer and extracting them moved eight rows by more
+than a tenth of their margin between run 11 of the README (the two blocks as
+schematics with estimated wire loads) and run 12 (all three blocks extracted).
+The same change replaced the wire loads with the routes of the placement:
+vbn from 10 to 3.3 fF, vvar from 10 to 2.4 fF, each output from 5 to 0.8 fF,
+and 2.3 fF added on each tank node for its route to the buffer. Each cause
+was found with ``signoff sim`` at the row's corner on three copies of the
+working tree, each with one change undone: the bias as a schematic, the
+buffers as schematics, or the old wire loads. The copies carried the first
+route estimates (2.7 fF on vbn and 1.9 fF on vvar), which move no row by more
+than 0.5 ns or 1 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 52
+
+   * - Row, corner
+     - Run 11
+     - Run 12
+     - Cause
+   * - centre_frequency, tt
+     - 2.4314 GHz
+     - 2.4251 GHz
+     - More capacitance on the tank. The buffers' extracted inputs take
+       3.3 MHz, the tank routes less the lighter vbn and vvar loads 2.3 MHz,
+       and the bias 0.9 MHz (copies: 2.4284, 2.4274 and 2.4260 GHz).
+   * - kvco_min, freq_low
+     - 41.8 MHz/V
+     - 41.5 MHz/V
+     - The same tank capacitance dilutes the varactor. The buffers and the
+       routes take about 0.2 MHz/V each, and the bias gives 0.2 MHz/V back.
+   * - supply_current, tt
+     - 1.2192 mA
+     - 1.2309 mA
+     - The drawn bias holds 17 fF of wiring on vbn. With more capacitance,
+       vbn carries less of the ripple that RN passes back from the MN gate,
+       and MN's mean current rises by about 1.4 uA per fF: the copy with the
+       schematic bias read 1.2059 mA, and 1.2304 mA with 17 fF added on vbn.
+       The buffers' extracted stage1 and output wiring adds about 24 uA of
+       switching current, and the output routes cut from 5 to 0.8 fF take
+       about 31 uA off. With the old wire loads the drawn blocks read
+       1.2609 mA, which misses the row.
+   * - device_stress, fast_hot
+     - 1.488 V
+     - 1.486 V
+     - The tank loads lower the swing a little. The buffers' inputs and the
+       routes each take about 1 mV.
+   * - bias_startup, slow_cold
+     - 37.49 ns
+     - 39.29 ns
+     - The extracted wiring adds 50 fF on iref and 17 fF on vbn, which the
+       reference current charges at enable, and 17 fF on the boost timer's
+       dlyn. The bias bench on the schematic read 37.47 ns with the new vbn
+       route, so the route itself moves it by 0.02 ns.
+   * - startup_mismatch, freq_low
+     - 30.83 ns
+     - 33.76 ns
+     - The extracted netlists name and order their devices differently, so
+       the ten mismatch samples are new draws. The nominal start-up moved
+       0.08 ns, and the copy with the schematic bias read 30.41 ns.
+   * - startup_iref_40, freq_low
+     - 45.04 ns
+     - 43.73 ns
+     - The higher core current from the vbn capacitance starts the tank
+       sooner. The bias, the buffers and the routes each take about 0.4 ns.
+   * - duty_min_low_supply_bcs, freq_high at 1.08 V
+     - 49.27%
+     - 48.12%
+     - New mismatch draws, as for startup_mismatch. Without mismatch the
+       duty cycle there reads 49.54 to 49.73% on all four netlists.
+
+The supply current now depends on the output routes, about 2.9 uA per fF on
+each output (C V f at 2.45 GHz), against the row's 19 uA of margin in run 12.
+The datasheet asks for the divider against the output pins.
+
+Not a row, but seen in the model of the same run: the common-mode
+sensitivity at freq_high rose from 92.3 to 115.6 MHz/V, and with it the two
+phase-noise paths through the tank common mode. The pair's path went from
+-118.4 to -116.4 dBc/Hz against its budget of -117, the bias mirror's from
+-121.0 to -119.0 dBc/Hz against -122, and the total at freq_high from -114.0
+to -112.8 dBc/Hz. The model bench at freq_high on the same copies tracks it
+to the capacitance on vbn: 92.3 MHz/V with the schematic bias (2.7 fF on
+vbn), 114.9 MHz/V with the drawn bias (about 20 fF) and 121.9 MHz/V with the
+old 10 fF route estimate added to it. Each injection moves the tank common
+mode by only 8 to 9 mV, so the figure carries the resolution of two
+frequency windows. The worst total, -112.8 dBc/Hz at fast_hot, did not move,
+and the phase_noise_stretch row holds with 4.8 dB. Nothing was changed for
+it. A shorter vbn inside the bias (its unit row's gate bar and the run up to
+the pin) was not tried.

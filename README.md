@@ -27,74 +27,78 @@ divide-by-two.
 
 ## Results
 
-All figures below come from run 11, `.ci/run` on a clean clone of commit
-36c0af0, started with `env HOME= CI=true /usr/bin/time -v bash .ci/run`.
-It exited 0 in 20 min 21 s of wall time on an eight-core machine with nothing
-else running, with 220 tests passed, 0 violations from layout/rules.py on the
-drawn core, `SIGNOFF PASS` for signoff/rhotank.toml (21 of 21 rows, both
-faults caught) and `SIGNOFF OPEN` for signoff/vco_core.toml,
-signoff/vco_bias.toml and signoff/vco_buffer.toml, whose one open item each is
-on the pending list.
+All figures below come from run 12, `.ci/run` on a clean clone of commit
+552b7ab, started with `env HOME= CI=true /usr/bin/time -v bash .ci/run`.
+It exited 0 in 22 min 49 s of wall time on an eight-core machine with nothing
+else running, with 222 tests passed, 0 violations from layout/rules.py on the
+three drawn blocks, and `SIGNOFF PASS` for every configuration in signoff/:
+rhotank (21 of 21 rows, both faults caught), vco_core, vco_bias and
+vco_buffer (their one row each, and each block's planted layout fault caught
+by LVS).
 
-Every transistor row is simulated with the drawn core extracted from its
-layout (capacitance only, fingers merged by layout/reduce.py) and with the
-bias and the buffers as schematics with estimated wire loads, so signoff
-prints these rows as "met on the schematic". The model's rows come from
-rhotank/model.py, which simulates the same netlists at each corner; the phase
-noise is an estimate. The datasheet gives the same rows with their
-sources, the model's budgets and the curves.
+Every transistor row is simulated with the core, the bias and the buffers
+extracted from their layouts (capacitance only, fingers merged by
+layout/reduce.py), with the routes between the blocks estimated from their
+placement. The model's rows come from rhotank/model.py, which simulates the
+same netlists at each corner; the phase noise is an estimate. The datasheet
+gives the same rows with their sources, the model's budgets and the curves.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
-| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.4314 GHz | tt | 31.4 MHz to the lower end | met |
+| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.4251 GHz | tt | 25.1 MHz to the lower end | met |
 | output_swing, reach between the rails, centre and lowest codes | at least 90% of vdd | 100% | every corner | 10 points | met |
-| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.2882 GHz | freq_high | 92 MHz | met |
-| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.6571 GHz | freq_low | 157 MHz | met |
-| band_overlap (model) | at least 5 MHz | 15.09 MHz, codes 7 and 8 | freq_low | 10.1 MHz | met |
-| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 41.8 MHz/V | freq_low | 4.5% | met |
-| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 111.0 MHz/V | slow_cold | 31% | met |
-| startup (band 0, bias 0, from the disabled state) | at most 50 ns | 28.48 ns (17.0 to 23.7 ns at the other corners) | freq_low | 43% (the 45 ns aim is met) | met |
-| supply_current (band 8, bias 4, with iref) | at most 1.25 mA, typical | 1.2192 mA | tt | 2.5% | met |
+| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.2827 GHz | freq_high | 97 MHz | met |
+| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.6491 GHz | freq_low | 149 MHz | met |
+| band_overlap (model) | at least 5 MHz | 14.99 MHz, codes 7 and 8 | freq_low | 10.0 MHz | met |
+| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 41.5 MHz/V | freq_low | 3.8% | met |
+| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 109.7 MHz/V | slow_cold | 31% | met |
+| startup (band 0, bias 0, from the disabled state) | at most 50 ns | 28.56 ns (17.1 to 23.8 ns at the other corners) | freq_low | 43% (the 45 ns aim is met) | met |
+| supply_current (band 8, bias 4, with iref) | at most 1.25 mA, typical | 1.2309 mA | tt | 1.5% | met |
 | disabled_current (own row, en at 0, band 15, without iref) | at most 10 uA, typical | 5.35 uA | tt | 47% | met |
-| frequency_settling (own row, band 0, bias 0, within 1 MHz after enable) | at most 500 ns, at freq_low | 187.7 ns | freq_low | 62% | met |
-| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 48.31 to 51.56% | freq_low, slow_cold | 3.3 points | met |
+| frequency_settling (own row, band 0, bias 0, within 1 MHz after enable) | at most 500 ns, at freq_low | 197.5 ns | freq_low | 60% | met |
+| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 48.37 to 51.46% | freq_low, slow_cold | 3.4 points | met |
 | phase_noise (model estimate) | at most -100 dBc/Hz | -112.8 dBc/Hz | fast_hot | 12.8 dB | met |
-| model_agreement (model against transistors, centre codes) | at most 1.5% | 0.76% | fast_hot | 0.74 points | met |
-| device_stress (own row, band 15, bias 7) | at most 1.5 V | 1.488 V | fast_hot | 0.8% | met |
-| duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss, 1.08 V, -40 C, bcs passives, 10 samples) | 45 to 55% | 49.27 to 51.69% | freq_high at 1.08 V | 3.3 points | met |
-| startup_mismatch (own row, 10 samples) | at most 50 ns | 30.83 ns (25.65 to 30.83) | freq_low | 38% | met |
-| startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low) | at most 50 ns | 33.21 and 45.04 ns | freq_low | 10% | met |
+| model_agreement (model against transistors, centre codes) | at most 1.5% | 0.77% | fast_hot | 0.73 points | met |
+| device_stress (own row, band 15, bias 7) | at most 1.5 V | 1.486 V | fast_hot | 1.0% | met |
+| duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss, 1.08 V, -40 C, bcs passives, 10 samples) | 45 to 55% | 48.12 to 51.65% | freq_high at 1.08 V | 3.1 points | met |
+| startup_mismatch (own row, 10 samples) | at most 50 ns | 33.76 ns (27.62 to 33.76) | freq_low | 32% | met |
+| startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low) | at most 50 ns | 33.30 and 43.73 ns | freq_low | 12.5% | met |
 | phase_noise_stretch (model estimate) | at most -108 dBc/Hz | -112.8 dBc/Hz | fast_hot | 4.8 dB | met, stretch |
-| pushing (stretch) | at most 15 MHz/V | 17.2 to 50.4 MHz/V | freq_high | | missed, stretch |
-| core_coverage_high (signoff/vco_core.toml, band 15, 0.2 V) | at least 2.50 GHz | 2.6571 GHz | freq_low | 157 MHz | met on the extracted core, open while the bias and buffers are undrawn |
-| bias_startup (signoff/vco_bias.toml, vbn within 1% after enable, bias code 0) | at most 50 ns | 37.49 ns | slow_cold | 25% | met on the schematic, open until the bias is drawn |
-| buffer_duty_error (signoff/vco_buffer.toml, one buffer into one divider, 10 samples) | at most 5 points | 2.35 points | fs_low_hot | 2.6 points | met on the schematic, open until the buffer is drawn |
+| pushing (stretch) | at most 15 MHz/V | 17.1 to 49.4 MHz/V | freq_high | | missed, stretch |
+| core_coverage_high (signoff/vco_core.toml, band 15, 0.2 V) | at least 2.50 GHz | 2.6491 GHz | freq_low | 149 MHz | met |
+| bias_startup (signoff/vco_bias.toml, vbn within 1% after enable, bias code 0) | at most 50 ns | 39.29 ns | slow_cold | 21% | met |
+| buffer_duty_error (signoff/vco_buffer.toml, one buffer into one divider, 10 samples) | at most 5 points | 2.44 points | slow_cold | 2.6 points | met |
 
-Other figures of run 11: the C-V centre vc lies at 0.583 to 0.628 V (kvco
-bench), the tuning range at band 8 is 59.2 to 66.1 MHz over 0.2 to 1.0 V, the
-model's frequency is 0.01 to 0.76% above or below the transistors', and the
-drawn core passes the kit's KLayout DRC with zero errors and matches its
-schematic in LVS. The planted faults were caught: bias_base_array on
-supply_current, bank_bit2_five_units (bit 2 of the bank drawn with five units)
-on band_overlap, and bank_unit_via (a via left out under one bank unit) by
-LVS. The model's phase-noise budget per path and its split of pushing by
-cause are in the datasheet.
+Eight rows moved by more than a tenth of their margin when the bias and the
+buffers were drawn; Design failures (Rows on the drawn bias and buffers)
+gives each shift and its cause. Other figures of run 12: the C-V centre vc
+lies at 0.583 to 0.629 V (kvco bench), the tuning range at band 8 is 58.7 to
+65.3 MHz over 0.2 to 1.0 V, the model's frequency is 0.03 to 0.77% above the
+transistors', and each drawn block passes the kit's KLayout DRC with zero
+errors and matches its schematic in LVS. The planted faults were caught:
+bias_base_array (the reference diode's base drawn with four units) on
+supply_current, bank_bit2_five_units (bit 2 of the bank drawn with five
+units) on band_overlap, and by LVS bank_unit_via (a via left out under one
+bank unit), unit_gate_open (a unit of the bias row with its gate left open)
+and feedback_resistor_open (a joint of the buffer's R1 left out). The
+model's phase-noise budget per path and its split of pushing by cause are in
+the datasheet.
 
 The crossing runs (Crossings record), outside CI and judged by signoff on
-their own configuration, meet all 19 of their rows, the frequency settling
-at the five locked corners among them (92.3 to 187.7 ns).
+their own configuration, meet all 19 of their rows on the commit of run 12,
+the frequency settling at the five locked corners among them (102.9 to
+197.5 ns).
 
 ### Time of CI
 
-Run 11 took 20 min 21 s of wall time and 7,179 CPU-s (7,114.0 user and 64.8
+Run 12 took 22 min 49 s of wall time and 8,113 CPU-s (8,037.9 user and 75.2
 system) with signoff on all eight cores. signoff/rhotank.toml alone took
-about 15 min of it, and its longest single simulation is the 605 ns
-frequency settling record at freq_low (about 5 min). CPU time is recorded
-here and not gated. It grew from run 10's 5,527 CPU-s with the settling
-row, the three extra model transients per corner, the frequency windows
-2 ns longer and the two block configurations, and because a simulation
-costs more CPU time with eight running at once than with two. Run 10, at two
-simulations at a time, took 49 min 42 s.
+about 21 min of it: 17 min for its rows and 4 min for its two faults. Its
+longest single simulations are the five kvco records, about 370 s each, and
+the 605 ns frequency settling record at freq_low. CPU time is recorded here
+and not gated. It grew from run 11's 7,179 CPU-s because the extracted bias
+and buffers add about 180 nets and 1,300 parasitic capacitors to every
+simulation of the macro.
 
 ### Runs named in the documents
 
@@ -110,12 +114,13 @@ simulations at a time, took 49 min 42 s.
 | 9 | `.ci/run` on a clean clone of commit 45d028c, after a clean-up of the scripts; every figure as in run 7, 46 min 59 s | 5,285 |
 | 10 | `.ci/run` on a clean clone of commit f3b2480, the start-up boost, the centred buffer and the crossing rows, 49 min 42 s | 5,527 |
 | 11 | `.ci/run` on a clean clone of commit 36c0af0, the filtered vvar and the block configurations, signoff on eight cores, 20 min 21 s | 7,179 |
+| 12 | `.ci/run` on a clean clone of commit 552b7ab, the bias and the buffers drawn and extracted, 22 min 49 s | 8,113 |
 
 ## Model
 
 rhotank/model.py is the model bench of signoff/rhotank.toml. At each corner it
-simulates the macro through the corner's header and netlist, with the drawn
-core extracted, and computes its figures from those simulations alone:
+simulates the macro through the corner's header and netlist, with the three
+blocks extracted, and computes its figures from those simulations alone:
 
 - An operating point and an AC run of the tank pins at each of the 16 band
   codes and five tune voltages give the admittance of everything but the
@@ -126,8 +131,8 @@ core extracted, and computes its figures from those simulations alone:
   transient), and the coupling lead, whose quadrature current shrinks with
   the pair's net conductance once the amplitude has settled.
 - From those curves come the least overlap of adjacent codes, KVCO at the
-  centre code, the drift over temperature, the shift from the schematic core
-  to the drawn one, and the split of each coverage end's margin among
+  centre code, the drift over temperature, the shift from the schematics to
+  the drawn blocks, and the split of each coverage end's margin among
   process, supply, temperature and extraction.
 - Four transistor transients at band 8, bias code 4 and 0.6 V follow. The
   first gives the frequency that freq_error_pct compares. Two inject 25 uA of
@@ -198,25 +203,32 @@ generator, not the filter, takes that charge. The frequency_settling row
 holds the frequency within 1 MHz of its final value 500 ns after enable at
 freq_low.
 
-## Layout of the core
+## Layout
 
-The core (pair, coupling capacitors, gate resistors, varactors, fixed
-capacitor, bank, switches, their drivers and dividers) is drawn by
-layout/vco_core.tcl from the kit's Magic device procedures. It measures
-98.4 by 149.7 um (vco_core.area_um2 = 14,730). The bank units form a
-common-centroid 4 by 4 array on each side with a ring of dummies, bit 0 and
-the dummy on a diagonal at the centre. The varactors, the coupling capacitors
-and the ind_p and ind_n spines on TopMetal2 are mirrored about the vertical
-axis. The bias and the buffers are not drawn; the datasheet estimates their
-area.
+The three blocks are drawn by layout/vco_core.tcl, layout/vco_bias.tcl and
+layout/vco_buffer.tcl from the kit's Magic device procedures, with the
+drawing primitives that they share in layout/draw.tcl. The core measures
+98.4 by 149.7 um, the bias 103.4 by 89.9 um and each buffer 29.5 by 10.3 um.
+The bank units form a common-centroid 4 by 4 array on each side of the core
+with a ring of dummies, and the varactors, the coupling capacitors and the
+ind_p and ind_n spines on TopMetal2 are mirrored about its vertical axis. In
+the bias, the units of the reference diode and of the vvar copy form one
+interdigitated row with dummies at its ends, and the filter and timers lie
+in a band of their own above the arrays. The buffer is one cell, to be
+placed twice with the n side mirrored. The datasheet gives the matching, the areas and the
+placement that the routes between the blocks are estimated from.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
-Magic's extraction is capacitance only. layout/reduce.py merges its fingers
-and series resistor segments into the schematic's devices, and both sign-off
-configurations simulate that netlist, which signoff compares with the
-schematic. The route resistance that the extraction leaves out is estimated
-in Design failures.
+![vco_bias layout](doc/vco_bias_layout.png)
+
+![vco_buffer layout](doc/vco_buffer_layout.png)
+
+Magic's extraction is capacitance only. layout/reduce.py merges the fingers
+and series resistor segments of each block into the schematic's devices, and
+every sign-off configuration simulates those netlists, which signoff compares
+with the schematics. The route resistance that the extraction leaves out is
+estimated for the core in Design failures.
 
 ## Set-up and use
 
@@ -228,23 +240,23 @@ other ending means something is open or failed.
 Two commands do all set-up on a fresh machine:
 
 ```
-make sim     # installs the Python packages, netlists the leaves, draws and extracts the core, runs the VCO at typical
+make sim     # installs the Python packages, netlists the leaves, draws and extracts the three blocks, runs the VCO at typical
 make test    # installs the Python packages and runs the measurement, model, layout-rule and reduction tests
 ```
 
 `make sim` prints the centre frequency and output swing (osc bench) and the
 supply and disabled currents (current bench). `make check` runs the sign-off
-of the macro, `make layout` draws the core (build/gds/vco_core.gds) and makes
-its reduced extracted netlist, `make plot` redraws doc/vco_core_layout.png,
-`make plots RUN="run N"` redraws the datasheet curves from the last sign-off
-run (it installs matplotlib), and `make crossings` runs the crossing cases of
-the Crossings record, which CI does not run, with
+of the macro, `make layout` draws the three blocks (build/gds/) and makes
+their reduced extracted netlists, `make plot` redraws the three layout
+pictures in doc/, `make plots RUN="run N"` redraws the datasheet curves from
+the last sign-off run (it installs matplotlib), and `make crossings` runs the
+crossing cases of the Crossings record, which CI does not run, with
 `signoff run -j $(nproc) crossings/rhotank_crossings.toml` (`WORKERS=2` runs
-two simulations at a time). `.ci/run` does what CI does: it builds everything, runs the
-tests, measures the two layout rules of layout/rules.py on the core, and runs
-`signoff run -j $(nproc)` on every configuration in signoff/ (rhotank,
-vco_core, vco_bias and vco_buffer). Open items are listed in
-`signoff/pending`.
+two simulations at a time). `.ci/run` does what CI does: it builds
+everything, runs the tests, measures the two layout rules of layout/rules.py
+on the three GDS (`make rules`), and runs `signoff run -j $(nproc)` on every
+configuration in signoff/ (rhotank, vco_core, vco_bias and vco_buffer). Open
+items are listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -252,10 +264,10 @@ vco_core, vco_bias and vco_buffer). Open items are listed in
 |---|---|
 | cells/ | xschem leaves: vco_pair, vco_tank, vco_bias, vco_buffer |
 | spice/ | vco_core (the drawn cell), the inductor model, the rhotank macro |
-| layout/ | the Magic script of the core, its resistor-marker fix, the netlist reduction, the layout-rule script and the layout picture script |
+| layout/ | the Magic scripts of the three blocks and their shared primitives, the resistor-marker fix, the netlist reduction, the layout-rule script and the layout picture script |
 | bench/ | testbenches of the macro, of the core and of the bias and buffer alone (bias.sp, buffer.sp); bench/blocks holds the design testbenches of the blocks, bench/loads the TSPC divider |
 | crossings/ | the crossing configuration and its decks, outside CI |
 | rhotank/ | measurement code used by the benches and the block benches, and the model |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | measurement, model, layout-rule and reduction tests, and planted faults |
+| tests/ | measurement, model, layout-rule and reduction tests, and planted faults (patches applied to a copy) |
 | doc/ | datasheet with its curves and their script, design review table, design failures, crossings record and the layout picture |
