@@ -506,15 +506,13 @@ report "drawing the passives"
 device cap_half cap_cmim {w 25.8 l 25.8 doports 0}
 device cap_boost cap_cmim {w 18.3 l 18.3 doports 0}
 set rppd {doports 0 guard 0 bar 0 w 0.5 vias 0}
-device res_filter rppd [dict merge $rppd {l 50 nx 76}]
-device res_bypass rppd [dict merge $rppd {l 43.5 nx 20}]
-device res_boost rppd [dict merge $rppd {l 38 nx 3}]
 
 # Place the resistor chains
 set res_y 64.5
 set res_pitch 0.98
 set heads {}
 foreach {cell x0 length nx} {res_filter 3.5 50 76 res_bypass 78.5 43.5 20 res_boost 98.6 38 3} {
+    device $cell rppd [dict merge $rppd [list l $length nx $nx]]
     place $cell [expr {$x0 + ($nx - 1) / 2.0 * $res_pitch}] $res_y
     set top [expr {$res_y + $length / 2.0 + 0.28}]
     set bottom [expr {$res_y - $length / 2.0 - 0.28}]
