@@ -691,6 +691,25 @@ coverage, kvco, pushing and core benches and the model's transients now end
 2 ns later (23 ns, the last 11 ns kept), and the same kvco run then passed
 with 50.4 MHz/V least at slow_cold.
 
+Filter capacitors above the kit's MIM size
+------------------------------------------
+
+The first layout of vco_bias drew CF and CBY as single 36.5 um MIMs by
+skipping the size check of the kit's cap_cmim procedure, which allows at most
+30 um a side. The kit's KLayout DRC passed them, but a plate outside the
+generator's range has no support in the kit. Each is now two 25.8 um MIMs in
+parallel (1,331 against 1,332 um2), in the schematic and the layout, drawn
+with the check in place.
+
+Fault not caught on the drawn bias
+----------------------------------
+
+The first working-tree sign-off of the drawn blocks failed its faults check.
+bias_base_array patched only the schematic, so the extracted bias no longer
+matched it and supply_current gave no value. The patch now also turns four of
+the diode's units in the layout row into dummies, LVS matches, and the row
+fails as it should (run 12).
+
 Rows on the drawn bias and buffers
 ----------------------------------
 
