@@ -1,6 +1,10 @@
 rhotank supply pushing at the centre codes
 .param band=8 bias=4 vtune_v=0.6 en_start=1 t_en=1n kick=4m
 .include bench/fixture.spice
+
+* Trapezoidal steps of 5 ps read pushing within 0.1 MHz/V of gear steps of
+* 2 ps at freq_high, for half the CPU time (README, Time of CI).
+.options method=trap
 .csparam vdd_nominal={vdd}
 
 .control
@@ -21,12 +25,12 @@ end
 
 alterparam vdd=$&supply_low
 reset
-tran 2p 23n 12n 2p
+tran 5p 23n 12n 5p
 wrdata pushing_low.txt v(ind_p) v(ind_n) v(vdd)
 
 alterparam vdd=$&supply_high
 reset
-tran 2p 23n 12n 2p
+tran 5p 23n 12n 5p
 wrdata pushing_high.txt v(ind_p) v(ind_n) v(vdd)
 .endc
 .end

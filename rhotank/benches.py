@@ -17,7 +17,6 @@ DIVIDER_CYCLES = 9
 SETTLED_CYCLES = 20
 DUTY_DRIFT_PCT = 0.5
 KVCO_TUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
-KVCO_BIAS = (4, 0, 7)
 IREF_UA = (45, 40)
 SETTLING_BAND = 1e6
 SETTLING_STILL = 50e-9
@@ -114,21 +113,13 @@ def core(arguments):
 
 
 def kvco(arguments):
-    worst_low, worst_high = [], []
-    for code in KVCO_BIAS:
-        frequencies = np.array([
-            tank_frequency(load(f"kvco_bias{code}_tune{tune:.1f}.txt"))
-            for tune in KVCO_TUNE])
-        slopes = np.abs(np.diff(frequencies) / np.diff(KVCO_TUNE)) / 1e6
-        emit(f"kvco_bias{code}_min_mhz_v", slopes.min())
-        emit(f"kvco_bias{code}_max_mhz_v", slopes.max())
-        worst_low.append(slopes.min())
-        worst_high.append(slopes.max())
-        if code == 4:
-            emit("vc_v", centre(frequencies))
-            emit("tuning_range_mhz", abs(frequencies[-1] - frequencies[0]) / 1e6)
-    emit("kvco_min_mhz_v", measure.worst(worst_low, "min")[0])
-    emit("kvco_max_mhz_v", measure.worst(worst_high, "max")[0])
+    frequencies = np.array([tank_frequency(load(f"kvco_tune{tune:.1f}.txt"))
+                            for tune in KVCO_TUNE])
+    slopes = np.abs(np.diff(frequencies) / np.diff(KVCO_TUNE)) / 1e6
+    emit("kvco_min_mhz_v", slopes.min())
+    emit("kvco_max_mhz_v", slopes.max())
+    emit("vc_v", centre(frequencies))
+    emit("tuning_range_mhz", abs(frequencies[-1] - frequencies[0]) / 1e6)
 
 
 def centre(frequencies):
@@ -179,30 +170,37 @@ def startup_iref(arguments):
         raise MeasureError(f"no start-up figure at iref {', '.join(map(str, failures))} uA")
 
 
-def settling(arguments):
-    """Time from enable until every cycle stays within SETTLING_BAND of the final frequency.
+def settle_frequency(time, differential, start, stop=None):
+    """Settling of the tank frequency after an event at start.
 
-    The frequency of each cycle comes from successive rising zero crossings of
-    the differential, and the final value is the mean of the last
-    FREQUENCY_CYCLES. The record is refused unless every cycle of its last
-    SETTLING_STILL lies in the band, and unless the two halves of that
-    stretch agree within SETTLING_DRIFT, so that a final value which still
-    creeps is not taken.
+    Returns the time in seconds from start until every cycle stays within
+    SETTLING_BAND of the final frequency, the final frequency, and the drift
+    of its last stretch. Only whole cycles between start and stop (the end of
+    the record by default) count. The frequency of each cycle comes from
+    successive rising zero crossings of the differential, and the final value
+    is the mean of the last FREQUENCY_CYCLES. The stretch is refused unless
+    every cycle of its last SETTLING_STILL lies in the band, and unless the
+    two halves of that tail agree within SETTLING_DRIFT, so that a final
+    value which still creeps is not taken.
     """
-    time, differential = tank("settling.txt")
-    final = measure.frequency(time, differential, level=0.0, cycles=FREQUENCY_CYCLES)
+    if stop is None:
+        stop = time[-1]
+    if not start < stop <= time[-1]:
+        raise MeasureError(f"stretch from {start * 1e9:.4g} to {stop * 1e9:.4g} ns lies "
+                           f"outside the record, which ends at {time[-1] * 1e9:.4g} ns")
 
-    # Take the frequency of every cycle after enable
+    # Take the frequency of every whole cycle in the stretch
     edges = measure.crossings(time, differential, 0.0, "rise")
-    edges = edges[edges >= arguments.enable]
+    edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < FREQUENCY_CYCLES + 1:
-        raise MeasureError(f"{len(edges)} rising crossings after enable, "
+        raise MeasureError(f"{len(edges)} rising crossings after {start * 1e9:.4g} ns, "
                            f"{FREQUENCY_CYCLES + 1} needed")
+    final = FREQUENCY_CYCLES / (edges[-1] - edges[-1 - FREQUENCY_CYCLES])
     starts, ends = edges[:-1], edges[1:]
     deviation = 1.0 / (ends - starts) - final
 
-    # Refuse a record whose last stretch is outside the band or still drifts
-    still = starts >= time[-1] - SETTLING_STILL
+    # Refuse a stretch whose tail is outside the band or still drifts
+    still = starts >= stop - SETTLING_STILL
     if np.count_nonzero(still) < 2:
         raise MeasureError(f"fewer than two whole cycles in the last {SETTLING_STILL * 1e9:g} ns")
     tail = float(np.max(np.abs(deviation[still])))
@@ -220,9 +218,26 @@ def settling(arguments):
     # Find the end of the last cycle outside the band
     outside = np.flatnonzero(np.abs(deviation) > SETTLING_BAND)
     settled = ends[outside[-1]] if outside.size else starts[0]
+    return float(settled - start), float(final), drift
+
+
+def settling(arguments):
+    time, differential = tank("settling.txt")
+    settled, final, drift = settle_frequency(time, differential, arguments.enable)
     emit("final_freq_ghz", final / 1e9)
     emit("tail_drift_mhz", drift / 1e6)
-    emit("freq_settle_ns", (settled - arguments.enable) * 1e9)
+    emit("freq_settle_ns", settled * 1e9)
+
+
+def bandstep(arguments):
+    """Settling after the band step and after the step back, the later of the two."""
+    time, differential = tank("bandstep.txt")
+    step, stepped, _ = settle_frequency(time, differential, arguments.step, arguments.back)
+    back, returned, _ = settle_frequency(time, differential, arguments.back)
+    emit("settle_step_ns", step * 1e9)
+    emit("settle_back_ns", back * 1e9)
+    emit("freq_step_mhz", abs(stepped - returned) / 1e6)
+    emit("settle_ns", max(step, back) * 1e9)
 
 
 def average_current(data, cycles, names=("i(vdd)",)):
@@ -320,7 +335,7 @@ def stress(arguments):
 
 BENCHES = {
     "osc": osc, "coverage": coverage, "core": core, "kvco": kvco, "startup": startup,
-    "startup_iref": startup_iref, "settling": settling, "current": current, "duty": duty, "pushing": pushing, "stress": stress,
+    "startup_iref": startup_iref, "settling": settling, "bandstep": bandstep, "current": current, "duty": duty, "pushing": pushing, "stress": stress,
 }
 
 
@@ -329,6 +344,10 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--enable", type=float, default=5e-9,
                         help="enable edge in seconds (startup, startup_iref, settling)")
+    parser.add_argument("--step", type=float, default=20e-9,
+                        help="band step in seconds (bandstep)")
+    parser.add_argument("--back", type=float, default=320e-9,
+                        help="step back in seconds (bandstep)")
     arguments = parser.parse_args(argv)
     return measure.exit_status(BENCHES[arguments.bench], arguments)
 

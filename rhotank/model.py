@@ -587,12 +587,14 @@ def transients(corner, supply):
             ".param common_current=0",
             "Icommon_p 0 ind_p dc {common_current/2}",
             "Icommon_n 0 ind_n dc {common_current/2}",
+            "* Trapezoidal steps of 5 ps, as the frequency benches take",
+            ".options method=trap",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "save v(ind_p) v(ind_n) i(vdd)"]
     for index, (name, current, vdd) in enumerate(records):
         if index:
             body += [f"alterparam common_current={current:g}", f"alterparam vdd={vdd:g}", "reset"]
-        body += ["tran 2p 23n 12n 2p", f"wrdata model_{name}.txt v(ind_p) v(ind_n) i(vdd)"]
+        body += ["tran 5p 23n 12n 5p", f"wrdata model_{name}.txt v(ind_p) v(ind_n) i(vdd)"]
     body.append(".endc")
     parameters = (f"band={CENTRE_BAND} bias={CENTRE_BIAS} vtune_v={CENTRE_TUNE} "
                   "en_start=1 t_en=1n kick=4m")

@@ -97,13 +97,18 @@ def write_chirp(path, final_hz, offset_hz, tau_ns, drift_hz=0.0, enable_ns=5.0, 
                header="time v(ind_p) v(ind_n)", comments="")
 
 
-def settling_figures(tmp_path, monkeypatch, capsys, offset_hz, tau_ns, drift_hz=0.0):
-    write_chirp(tmp_path / "settling.txt", FREQUENCY, offset_hz, tau_ns, drift_hz)
+def run_bench(tmp_path, monkeypatch, capsys, argv):
+    """Exit status, printed figures and error text of a bench run on tmp_path."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status = benches.main(["settling", "--enable", "5e-9"])
+    status = benches.main(argv)
     captured = capsys.readouterr()
     figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
     return status, figures, captured.err
+
+
+def settling_figures(tmp_path, monkeypatch, capsys, offset_hz, tau_ns, drift_hz=0.0):
+    write_chirp(tmp_path / "settling.txt", FREQUENCY, offset_hz, tau_ns, drift_hz)
+    return run_bench(tmp_path, monkeypatch, capsys, ["settling", "--enable", "5e-9"])
 
 
 def test_settling_time_of_an_exponential_approach(tmp_path, monkeypatch, capsys):
@@ -146,3 +151,59 @@ def test_settling_fails_on_a_truncated_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert benches.main(["settling", "--enable", "5e-9"]) != 0
     assert "crossings" in capsys.readouterr().err
+
+
+def write_band_steps(path, low_hz, high_hz, step_tau_ns, back_tau_ns, offset_hz=20e6,
+                     step_ns=20.0, back_ns=320.0, end_ns=620.0, points=40):
+    """A tank record stepped from low_hz to high_hz at step_ns and back at back_ns.
+
+    After each step the frequency approaches its new value from offset_hz
+    beyond it, with its own time constant.
+    """
+    dt = 1.0 / (points * high_hz)
+    time = np.arange(0.0, end_ns * 1e-9, dt)
+    step, back = step_ns * 1e-9, back_ns * 1e-9
+    frequency = np.full_like(time, low_hz)
+    up = (time >= step) & (time < back)
+    frequency[up] = high_hz + offset_hz * np.exp(-(time[up] - step) / (step_tau_ns * 1e-9))
+    down = time >= back
+    frequency[down] = low_hz - offset_hz * np.exp(-(time[down] - back) / (back_tau_ns * 1e-9))
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(frequency[:-1]) * dt])
+    half = 0.25 * np.sin(phase)
+    np.savetxt(path, np.column_stack([time, 0.6 + half, 0.6 - half]),
+               header="time v(ind_p) v(ind_n)", comments="")
+
+
+def bandstep_figures(tmp_path, monkeypatch, capsys, step_tau_ns, back_tau_ns, **record):
+    write_band_steps(tmp_path / "bandstep.txt", 2.29e9, 2.33e9, step_tau_ns, back_tau_ns, **record)
+    status, figures, error = run_bench(tmp_path, monkeypatch, capsys,
+                                       ["bandstep", "--step", "20e-9", "--back", "320e-9"])
+    return status, {name: float(value) for name, value in figures.items()}, error
+
+
+def test_bandstep_reads_each_step(tmp_path, monkeypatch, capsys):
+    status, figures, _ = bandstep_figures(tmp_path, monkeypatch, capsys, 30.0, 20.0)
+    assert status == 0
+    # 20 MHz falls to 1 MHz after the time constant times ln 20
+    assert figures["settle_step_ns"] == pytest.approx(30.0 * np.log(20.0), abs=2.0)
+    assert figures["settle_back_ns"] == pytest.approx(20.0 * np.log(20.0), abs=2.0)
+    assert figures["freq_step_mhz"] == pytest.approx(40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("step_tau, back_tau", [(30.0, 20.0), (20.0, 30.0)])
+def test_bandstep_takes_the_slower_step(tmp_path, monkeypatch, capsys, step_tau, back_tau):
+    status, figures, _ = bandstep_figures(tmp_path, monkeypatch, capsys, step_tau, back_tau)
+    assert status == 0
+    assert figures["settle_ns"] == pytest.approx(30.0 * np.log(20.0), abs=2.0)
+
+
+def test_bandstep_refuses_a_step_that_has_not_settled(tmp_path, monkeypatch, capsys):
+    status, _, error = bandstep_figures(tmp_path, monkeypatch, capsys, 30.0, 150.0, offset_hz=100e6)
+    assert status != 0
+    assert "not settled" in error
+
+
+def test_bandstep_fails_on_a_record_cut_before_the_step_back(tmp_path, monkeypatch, capsys):
+    status, _, error = bandstep_figures(tmp_path, monkeypatch, capsys, 30.0, 20.0, end_ns=300.0)
+    assert status != 0
+    assert "outside the record" in error
