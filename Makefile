@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/rhotank.toml
-CELLS := vco_pair vco_tank vco_bias vco_buffer
+CELLS := vco_pair vco_tank vco_bias vco_buffer vco_prescaler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlist sim test check clean plots
@@ -42,7 +42,7 @@ check: setup netlist layout
 
 # Drawn blocks
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS := vco_core vco_bias vco_buffer
+BLOCKS := vco_core vco_bias vco_buffer vco_prescaler
 GDS := $(BLOCKS:%=build/gds/%.gds)
 EXTRACTED := $(BLOCKS:%=build/extracted/%.reduced.spice)
 CORE_SCHEMATIC := build/netlist/vco_core.spice
@@ -75,8 +75,7 @@ rules: $(GDS)
 # Datasheet curves from a sign-off run, named by RUN
 RUN ?= the working tree
 RUN_FOLDER ?= build/signoff/rhotank
-plots:
-	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
+plots: setup
 	$(PYTHON) doc/plots.py "$(RUN)" --folder $(RUN_FOLDER)
 
 # Pictures of the drawn blocks

@@ -802,3 +802,71 @@ frequency windows. The worst total, -112.8 dBc/Hz at fast_hot, did not move,
 and the phase_noise_stretch row holds with 4.8 dB. Nothing was changed for
 it. A shorter vbn inside the bias (its unit row's gate bar and the run up to
 the pin) was not tried.
+
+Prescaler
+---------
+
+The entries below were met while the prescaler was sized on its schematic
+and then on its extracted layout, each bench run at one corner with
+``signoff sim signoff/vco_prescaler.toml prescaler``.
+
+Inner node of the input NAND followed the clock while disabled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first cut the div2_clk NMOS sat at the top of the NAND stack and the
+enable NMOS at its foot. With enable at 0 and the input clock running, the
+node between them swung 0.43 V at every edge at slow_cold, so charge was
+pumped from vdd through the top device into the floating node. The div2_clk
+NMOS was moved to the foot of the stack, where its drain is held at vss
+while the enable device above it is off.
+
+Disabled current read from the clock spikes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the input clock running, the disabled current averaged over whole clock
+periods read -93 nA at slow_cold and 361 nA at fast_hot, against 0.25 and
+139 nA with the clock stopped. The figure was the integration error of the
+current spikes of every input edge, and it moved with the time step (6.5 nA
+at a 20 ps step and 32 nA at 2 ps, at tt). The bench now runs the clock for
+8 ns after disable, where the post script counts the gated edges (none must
+pass), and takes the current over the last 2 ns of a 60 ns quiet tail.
+
+Short low phase of the gated clock at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stage 0 toggled once in 29 edges at 2.0 GHz at slow_cold in the schematic,
+because the gated clock was high for 369 ps of its 480 ps period. The gate
+pulled gated_b up through two 1 um PMOS in series, and the NAND through one
+1 um PMOS, so each falling edge came late and y was never precharged in
+the short low phase. The gate PMOS were widened to 3 um and the NAND PMOS to
+2 um, which brought the high time to 250 ps of 500 ps.
+
+Runt at the end of the window on the first layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extracted layout read 22 of 24 gated edges at tt, with a gated
+pulse of 48 ps. The retime flop was then clocked by a late clock, a NOR of
+clock and enable_b, and open took 460 ps from the falling clock edge (142 ps
+in the NOR, 190 ps in the flop and 128 ps in its inverter) against a low
+phase of 282 ps, so it fell while clock was rising. The wiring held 27 fF on
+clock and 17 fF on the late clock. The NOR was removed and the retime flop is
+clocked by clock_b, with the stage sizes and the stage keepers, which keep it
+static while clock_b stops high when disabled. The gate's PMOS on open was cut
+to 0.6 um, because it only holds gated_b while the gate is closed, and the
+tracks were spread from 0.6 to 0.8 um. The shortest gated pulse is now 300 to
+320 ps at all three corners.
+
+Ripple stages too slow at slow_cold on the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted layout then read 0 and 3 of 23 edges at slow_cold. q of stage 0
+rose to only 0.75 V within the high phase with 11.4 fF of wiring on it, and
+qn, the clock of the next stage, swung between 0.2 and 1.15 V with slow
+edges, on which stage 1 missed counts. Neighbours that share a strip net are
+now joined on Metal1 (8 tracks down to 7, 9.2 fF on q), and the stages were
+widened: N2 and N3 from 0.8 to 1.2 um, P4 from 1.2 to 2.0 um, N4 and N5 from
+1.0 to 1.6 um, and the forward inverter from 1.2/0.6 to 2.4/1.2 um. The
+count is exact at 1.6 GHz at all three corners. At slow_cold the extracted
+block still counts every edge at 1.8 GHz and misses counts at 2.0 GHz, which
+leaves about 12% over the bench clock and 24% over the 1.45 GHz of the
+synthesizer.

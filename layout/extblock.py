@@ -38,9 +38,6 @@ def main(argv=None):
     # Magic writes rppd without EXTBlock, and its body on PolyRes but not on GatPoly
     poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY))).merged()
     bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
-    if bodies.is_empty():
-        print(f"extblock.py: {args.source}: no rppd body (PolyRes) found", file=sys.stderr)
-        return 1
     grow = round((ENCLOSURE + CLOSE) / layout.dbu)
     resistors = (poly.interacting(bodies) + bodies).merged()
     marker = resistors.sized(grow).sized(-round(CLOSE / layout.dbu))
