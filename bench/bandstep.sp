@@ -2,7 +2,7 @@ rhotank frequency settling after a band step
 .param band=7 bias=0 vtune_v=0.6 en_start=1 t_en=1n kick=4m
 .include bench/fixture.spice
 
-* Trapezoidal steps of 8 ps, as the settling bench takes
+* Trapezoidal steps of 10 ps, as the settling bench takes
 .options method=trap
 
 .control
@@ -18,7 +18,7 @@ alterparam band_next=8
 alterparam t_band=20n
 alterparam t_band_back=320n
 reset
-tran 8p 620n 0 8p
+tran 10p 620n 0 10p
 wrdata bandstep.txt v(ind_p) v(ind_n)
 .endc
 .end

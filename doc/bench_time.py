@@ -40,8 +40,13 @@ def main(argv=None):
         print(f"error: {spec} is not a folder", file=sys.stderr)
         return 1
 
-    # Print one row a bench, longest first
+    # Add the reruns of the planted faults under their own names
     totals = bench_times(spec)
+    for fault in sorted((arguments.folder / "faults").glob("*/run/spec")):
+        for bench, entry in bench_times(fault).items():
+            totals[f"{bench} (fault {fault.parent.parent.name})"] = entry
+
+    # Print one row a bench, longest first
     print("| Bench | Records | Seconds | Longest record |")
     print("|---|---|---|---|")
     for name, (count, seconds, longest) in sorted(totals.items(), key=lambda item: -item[1][1]):
