@@ -160,7 +160,9 @@ ended with SIGNOFF PASS: 19 of 19 rows met, in 24 min 50 s of wall time and
 10,000 CPU-s. The table is signoff's own
 (build/signoff/rhotank_crossings/spec/table.md), with its Status column left
 out because every row reads "met". report.json in the same folder holds every
-value.
+value. The benches of signoff/rhotank.toml have since moved to trapezoidal
+steps of 5 to 10 ps (README, Time of CI), and the crossing run was not
+repeated on them.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +328,72 @@ failures gives their causes and fixes. Each case is now a row of
 signoff/rhotank.toml, so CI holds it: duty_min_low_supply_bcs and
 duty_max_low_supply_bcs (freq_high at 1.08 V, which is the same crossing),
 startup_iref_45, startup_iref_40 and startup_mismatch at freq_low.
+
+Prescaler
+---------
+
+The prescaler holds no resistor or capacitor of the kit, so only its
+transistors cross. crossings/vco_prescaler_crossings.toml runs its bench on
+the extracted layout at the eight combinations of the sf and fs processes
+with 1.08 and 1.32 V and -40 and 85 C, at ff with 1.08 V and 85 C (the most
+leakage with the least drive), at ss with 1.32 V and -40 C, and at tt, each
+held to the count_error limit of the sign-off (0 counts). You run it with
+``signoff run -j $(nproc) crossings/vco_prescaler_crossings.toml``.
+
+The run recorded here was made with the files of commit 113060a, which
+holds the prescaler as signed off, on an eight-core machine with six workers.
+It ended with SIGNOFF PASS in 4 min 37 s and 1,465 CPU-s. Every corner read
+the count exactly, 22 or 23 gated edges, and the shortest gated pulse was
+285 ps (sf, 1.08 V, -40 C) against 311 ps at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - count_error
+     - Shortest gated pulse
+     - Current while counting
+   * - tt
+     - 0
+     - 311 ps
+     - 438 uA
+   * - sf, 1.08 V, -40 C
+     - 0
+     - 285 ps
+     - 389 uA
+   * - sf, 1.08 V, 85 C
+     - 0
+     - 286 ps
+     - 390 uA
+   * - sf, 1.32 V, -40 C
+     - 0
+     - 304 ps
+     - 483 uA
+   * - sf, 1.32 V, 85 C
+     - 0
+     - 302 ps
+     - 487 uA
+   * - fs, 1.08 V, -40 C
+     - 0
+     - 321 ps
+     - 391 uA
+   * - fs, 1.08 V, 85 C
+     - 0
+     - 319 ps
+     - 391 uA
+   * - fs, 1.32 V, -40 C
+     - 0
+     - 317 ps
+     - 485 uA
+   * - fs, 1.32 V, 85 C
+     - 0
+     - 316 ps
+     - 488 uA
+   * - ff, 1.08 V, 85 C
+     - 0
+     - 294 ps
+     - 403 uA
+   * - ss, 1.32 V, -40 C
+     - 0
+     - 318 ps
+     - 474 uA

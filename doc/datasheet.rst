@@ -116,7 +116,11 @@ Select the band first. With vtune held at its middle, step the band code
 until the frequency brackets your channel, then let the loop set vtune.
 Adjacent codes overlap by at least the band_overlap row of the results, so
 every frequency between the lowest and the highest code is reachable at some
-code with vtune inside 0.2 to 1.0 V. Note that the gain KVCO is negative:
+code with vtune inside 0.2 to 1.0 V. After each band change, wait for the
+band_step_settling row of the results before you measure the frequency: the
+switched units' nodes recharge through their holds, so the frequency takes
+longer to settle than the tank alone. The prescaler below counts the
+frequency for a band search. Note that the gain KVCO is negative:
 the frequency falls as vtune rises, so your phase detector or charge pump must
 have the matching sign.
 
@@ -146,7 +150,7 @@ names its corners, and all but the pushing stretch row are met, with the
 core, the bias and the buffers extracted from their layouts (capacitance
 only). The source column says where each figure comes from: the transistors
 with the three extracted blocks ("extracted layout"), or the model, which is
-built from simulations of the same netlists. All figures come from run 12 of
+built from simulations of the same netlists. All figures come from run 13 of
 the README.
 
 .. list-table::
@@ -161,9 +165,9 @@ the README.
      - Source
    * - centre_frequency (band 8, bias code 4, 0.6 V)
      - 2.40 to 2.4835 GHz, at tt
-     - 2.4251 GHz
+     - 2.4247 GHz
      - tt
-     - 25.1 MHz to the lower end
+     - 24.7 MHz to the lower end
      - extracted layout
    * - output_swing (reach between the rails, centre and lowest codes)
      - at least 90% of vdd
@@ -173,31 +177,37 @@ the README.
      - extracted layout
    * - coverage_low (band 0 at 1.0 V)
      - at most 2.38 GHz
-     - 2.2827 GHz
+     - 2.2824 GHz
      - freq_high
-     - 97 MHz
+     - 98 MHz
      - extracted layout
    * - coverage_high (band 15 at 0.2 V)
      - at least 2.50 GHz
-     - 2.6491 GHz
+     - 2.6486 GHz
      - freq_low
      - 149 MHz
      - extracted layout
    * - band_overlap (adjacent codes, 0.2 to 1.0 V)
      - at least 5 MHz
-     - 14.99 MHz (codes 7 and 8)
+     - 15.00 MHz (codes 7 and 8)
      - freq_low
      - 10.0 MHz
      - model
-   * - kvco_min and kvco_max (band 8, bias codes 0, 4 and 7, 0.2 V steps)
+   * - kvco_min and kvco_max (band 8, bias code 4, 0.2 V steps)
      - 40 to 160 MHz/V
-     - 41.5 and 109.7 MHz/V
+     - 43.0 and 109.0 MHz/V
+     - freq_low, slow_cold
+     - 7.5% and 32%
+     - extracted layout
+   * - kvco_min_bias_ends and kvco_max_bias_ends (own rows, as kvco_min and kvco_max at bias codes 0 and 7)
+     - 40 to 160 MHz/V
+     - 41.5 and 109.6 MHz/V (both at bias code 0)
      - freq_low, slow_cold
      - 3.8% and 31%
      - extracted layout
    * - startup (band 0, bias code 0, from the disabled state)
      - at most 50 ns
-     - 28.56 ns
+     - 28.58 ns
      - freq_low
      - 43%
      - extracted layout
@@ -209,7 +219,7 @@ the README.
      - extracted layout
    * - duty_min and duty_max (10 mismatch samples, centre and lowest codes)
      - 45 to 55%
-     - 48.37 and 51.46%
+     - 48.37 and 51.44%
      - freq_low, slow_cold
      - 3.4 points
      - extracted layout
@@ -221,13 +231,13 @@ the README.
      - model
    * - model_agreement (model against transistor frequency, centre codes)
      - at most 1.5%
-     - 0.77%
+     - 0.79%
      - fast_hot
-     - 0.73 points
+     - 0.71 points
      - model and extracted layout
    * - pushing (stretch)
      - at most 15 MHz/V
-     - 49.4 MHz/V
+     - 49.3 MHz/V
      - freq_high
      - missed
      - extracted layout
@@ -251,9 +261,15 @@ the README.
      - extracted layout
    * - frequency_settling (own row, band 0, bias code 0, within 1 MHz after enable)
      - at most 500 ns, at freq_low
-     - 197.5 ns
+     - 200.0 ns
      - freq_low
      - 60%
+     - extracted layout
+   * - band_step_settling (band 7 to 8 and back while running, bias code 0, within 1 MHz)
+     - at most 250 ns, at freq_low
+     - 75.5 ns (the step from 7 to 8)
+     - freq_low
+     - 70%
      - extracted layout
    * - core_coverage_high (the core's own sign-off, band 15 at 0.2 V)
      - at least 2.50 GHz
@@ -273,26 +289,32 @@ the README.
      - slow_cold
      - 2.6 points
      - extracted layout
+   * - prescaler_count (the prescaler's own sign-off, 1.6 GHz count read after a 200 ns hold)
+     - exactly 0 counts
+     - 0 counts
+     - tt, slow_cold, fast_hot
+     - exact
+     - extracted layout
    * - duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss, 1.08 V, -40 C, bcs passives, 10 mismatch samples)
      - 45 to 55%
-     - 48.12 and 51.65%
+     - 48.12 and 51.63%
      - freq_high at 1.08 V
      - 3.1 points
      - extracted layout
    * - startup_mismatch (own row, 10 mismatch samples)
      - at most 50 ns
-     - 33.76 ns
+     - 33.31 ns
      - freq_low
-     - 32%
+     - 33%
      - extracted layout
    * - startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low)
      - at most 50 ns
-     - 33.30 and 43.73 ns
+     - 32.85 and 43.75 ns
      - freq_low
      - 12.5%
      - extracted layout
 
-Other figures of run 12: the tuning range at band 8 (kvco bench) is 58.7 to
+Other figures of run 13: the tuning range at band 8 (kvco bench) is 58.7 to
 65.3 MHz over 0.2 to 1.0 V, the centre of the C-V curve (vc) lies at 0.583 to
 0.629 V, the model's temperature drift at band 8 is -46 to +50 ppm/C across
 the corners, and the three drawn blocks read 4.4 to 4.9% lower in frequency
@@ -304,7 +326,7 @@ Curves
 ------
 
 The curves below are drawn by doc/plots.py from the figures and records of
-run 12 and are marked as generated.
+run 13 and are marked as generated.
 
 .. figure:: tuning_curves.png
 
@@ -414,7 +436,7 @@ Supply pushing
 --------------
 
 The model splits the pushing of the centre point by cause, with its sign
-(pushing_*_mhz_v of run 12, MHz/V):
+(pushing_*_mhz_v of run 13, MHz/V):
 
 .. list-table::
    :header-rows: 1
@@ -428,10 +450,10 @@ The model splits the pushing of the centre point by cause, with its sign
      - freq_low
    * - Transistors, whole
      - -38.3
-     - -17.1
-     - -38.4
-     - -49.4
-     - -28.9
+     - -17.0
+     - -38.3
+     - -49.3
+     - -28.8
    * - vvar following vdd
      - +5.5
      - +5.6
@@ -451,14 +473,14 @@ The model splits the pushing of the centre point by cause, with its sign
      - -0.8
      - +2.5
    * - Residual, the swing through the pair's own capacitances
-     - -43.2
-     - -25.7
+     - -43.1
+     - -25.6
      - -45.0
-     - -49.7
-     - -38.9
+     - -49.6
+     - -38.8
 
 The tank is voltage-limited, so its differential amplitude grows 1.17 to
-1.44 V for each volt of supply, and the frequency falls with it. Source degeneration
+1.43 V for each volt of supply, and the frequency falls with it. Source degeneration
 of MP brought the pushing at freq_high to 24.3 MHz/V (50 ohm) and
 13.5 MHz/V (100 ohm) on the schematic core, at a cost in start-up margin at
 freq_low (Design failures, Supply pushing split by cause), and is not part of
@@ -519,19 +541,20 @@ margin plus the process, supply and temperature shares. The extraction share
 is already inside the typical margin, which is taken on the drawn blocks:
 their wiring lowers every frequency, which helps the low end and costs the
 high end. The model's coverage ends agree with the transistors to
-within 8 MHz at the low end and 19 MHz at the high end (2.2901 against
-2.2827 GHz at freq_high, 2.6681 against 2.6491 GHz at freq_low).
+within 8 MHz at the low end and 20 MHz at the high end (2.2901 against
+2.2824 GHz at freq_high, 2.6682 against 2.6486 GHz at freq_low).
 
 Layout
 ------
 
-The three blocks are drawn by short Magic scripts (layout/vco_core.tcl,
-layout/vco_bias.tcl and layout/vco_buffer.tcl) from the kit's device
-procedures. Each passes the kit's KLayout DRC with zero errors and matches its
-schematic in LVS, and each is extracted for capacitance only, with its fingers
-and resistor segments merged by layout/reduce.py. Every row above runs on the
-three extracted netlists. The areas are those that the sign-off of run 12
-prints (CELL.area_um2):
+The three blocks of the VCO and the prescaler are drawn by short Magic
+scripts (layout/vco_core.tcl, layout/vco_bias.tcl, layout/vco_buffer.tcl and
+layout/vco_prescaler.tcl) from the kit's device procedures. Each passes the
+kit's KLayout DRC with zero errors and matches its schematic in LVS, and each
+is extracted for capacitance only, with its fingers and resistor segments
+merged by layout/reduce.py. Every row above runs on the three extracted
+netlists of the VCO. The areas are those that the sign-off of run 13 prints
+(CELL.area_um2):
 
 .. list-table::
    :header-rows: 1
@@ -556,6 +579,11 @@ prints (CELL.area_um2):
      - 29.5 by 10.3 um
      - 304 um2
      - one side: C1, R1 in eight folded segments and the two inverters
+   * - vco_prescaler
+     - 123.2 by 15.9 um
+     - 1,959 um2
+     - input gate, gate synchroniser, four TSPC stages with keepers, clear
+       logic (Band-select prescaler)
 
 In the bias, the units of the reference diode (MD, MG4, MG2, MG1) and of the
 vvar copy (MC8A to MC1) form one row of 24 identical 0.27/0.13 um devices at a
@@ -627,17 +655,112 @@ a Q of 10 is not checked.
 
 Each femtofarad more on out_p or out_n adds about 2.9 uA to the supply
 current (C V f at 2.45 GHz), against the supply_current row's margin of
-19 uA at tt in run 12, so keep each divider against its output pin.
+19 uA at tt in run 13, so keep each divider against its output pin.
 
 The inductor is a lumped model (8 nH with 12.3 ohm in series), because the
 kit has no inductor model and the extraction has no inductance. The
 estimated resistance of the tank routes and its effect on Q are given in the
 design failures record.
 
+Band-select prescaler
+---------------------
+
+vco_prescaler holds the low bits of the frequency count for a band search.
+It counts the rising edges of the synthesizer's divide-by-two (div2_clk), not
+out_p or out_n, so the outputs keep the divider loads that their rows hold.
+Four TSPC toggle stages form a ripple counter, and the last stage's carry
+clocks the standard-cell high bits of the count at a sixteenth of the count
+clock. No standard cell sees div2_clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, shared with the VCO
+   * - div2_clk
+     - in
+     - count clock, the synthesizer's divide-by-two, up to 1.45 GHz
+   * - enable
+     - in
+     - 1 lets div2_clk in; 0 stops it at the input and holds the count clear
+   * - gate
+     - in
+     - counting window from the reference-clock logic
+   * - clear
+     - in
+     - 1 resets the count
+   * - count0..count3
+     - out
+     - low bits of the count
+   * - carry
+     - out
+     - clock of the high bits
+
+The gate passes two flip-flops on div2_clk and a third on its complement, so
+the gated clock opens and closes only while div2_clk is low and no runt
+reaches the first stage. Every stage has a weak keeper on its output and on
+its precharged node, so the count stays static whichever level the gated
+clock stops at. You read the bits after the gate has closed and the ripple
+has settled, and they hold for the 200 ns that the prescaler_count row waits
+at fast_hot, with div2_clk still running. With enable at 0 a static NAND at
+the input blocks div2_clk and the count is held clear, so the block draws
+only leakage once the search is done or while your synthesizer runs in manual
+mode. Note that disabling clears the count.
+
+The prescaler is drawn by layout/vco_prescaler.tcl as one row of cells,
+123.2 by 15.9 um (1,959 um2), and signed off alone on its extracted layout
+(signoff/vco_prescaler.toml). Its figures, from run 13 of the README:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 18 18 20
+
+   * - Corner
+     - count_error
+     - Edges counted
+     - Shortest gated pulse
+     - Current while counting
+     - Current while disabled
+   * - tt
+     - 0
+     - 23
+     - 311 ps
+     - 438 uA
+     - 8.5 nA
+   * - slow_cold
+     - 0
+     - 23
+     - 321 ps
+     - 379 uA
+     - 1.8 nA
+   * - fast_hot
+     - 0
+     - 22
+     - 301 ps
+     - 502 uA
+     - 189 nA
+
+The count clock is 1.6 GHz with 50 ps edges through a standard-cell
+buffer, and each bit drives a standard-cell inverter, the carry a
+standard-cell flip-flop that the count reads as a fifth bit. The current
+while counting is averaged over the gated periods at 1.6 GHz, and the
+disabled current over a quiet stretch with div2_clk stopped, after 8 ns in
+which it ran and no edge passed.
+
+At slow_cold the extracted prescaler still counts every edge of a 1.8 GHz
+clock and misses counts at 2.0 GHz (Design failures, Prescaler). Most of its
+current while counting is drawn by the input gates, the clock nets and the
+synchroniser, which run at the full count clock.
+
 Known limits
 ------------
 
-- The pushing stretch row is missed on the transistors (17.1 to 49.4 MHz/V
+- The pushing stretch row is missed on the transistors (17.0 to 49.3 MHz/V
   against 15 MHz/V). The tank swings from rail to rail, so its amplitude
   follows vdd, and the pair's own capacitances move the frequency with it
   (Supply pushing).

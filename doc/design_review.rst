@@ -7,7 +7,8 @@ plan added cases 13 to 16. A review of the first landing and of the changed
 plan, by reading its netlists and waveforms, added cases 17 to 27 (its own
 cases 13 to 23, in the same order). A review of the model, held before it
 landed, added cases 28 to 34, the review of the start-up boost cases 35 and
-36, and the review of the second landing cases 37 to 46. The table keeps each finding, what was done about
+36, the review of the second landing cases 37 to 46, and the review of the
+plan for the band-select search and the quadrature version cases 47 to 52. The table keeps each finding, what was done about
 it and the bench row or run that covers it. Rows named as ``bench.figure`` are
 rows of the sign-off configuration; a finding whose part is not built yet
 names the pending entry that brings it.
@@ -473,14 +474,86 @@ below keep that review's order.
      - serious
      - The band-select search keeps its decision error within half the
        least overlap.
-     - not built yet (``band_select`` in signoff/pending)
+     - not built yet (``rhotank:spec:bandsel_*`` in signoff/pending)
    * - 45
      - The plan ran the closed loop of the search only outside CI.
      - serious
      - A short-window closed loop at every corner in CI.
-     - not built yet (``band_select`` in signoff/pending)
+     - not built yet (``rhotank:spec:bandsel_*`` in signoff/pending)
    * - 46
      - A prescaler on out_p draws about 24 uA and loads out_p unlike out_n.
      - moderate
-     - The count clock comes from the synthesizer's divider through a pin.
-     - not built yet (``band_select`` in signoff/pending)
+     - The count clock comes from the synthesizer's divider through the
+       prescaler's div2_clk pin, so out_p and out_n keep their divider loads.
+     - ``prescaler.count_error`` (prescaler_count at tt, slow_cold and
+       fast_hot, signoff/vco_prescaler.toml); the duty rows of
+       signoff/rhotank.toml with one divider on each output
+   * - 47
+     - CPU of CI. A quadrature record from enable costs about 150 CPU-s, so
+       25 of them with start-up, coverage, the coupled model and vco_qcore
+       need at least 5,450 CPU-s against 4,000 first budgeted. The first
+       total of 12,000 CPU-s is 34 minutes at run 12's 5.9 busy cores.
+     - serious
+     - The whole of CI is held to 10,500 CPU-s. Each quadrature figure of a
+       corner or sample comes from one enable record, with mismatch at
+       slow_cold only. rhotank's rows come down to 4,000 CPU-s or less by
+       trapezoidal steps of 5 to 10 ps, each compared at one corner, and the
+       kvco points are spread over three records a corner. Every new bench is
+       timed at one corner first.
+     - wall and CPU time of the clean-clone CI run, with CPU per bench, in
+       the README (Time of CI)
+   * - 48
+     - Inside 0.3 to 0.9 V, codes 7 and 8 at freq_low overlap by about
+       9.3 MHz, and vc lies anywhere from 0.583 to 0.629 V. A target 3 MHz
+       above the midpoint of their 0.6 V frequencies, with two counts of
+       2 MHz of error, can be given code 7, which needs a tune below 0.3 V.
+     - serious
+     - One count is 1 MHz or less at the VCO (both edges of the
+       divide-by-two over 1 us windows). The model prints the least overlap
+       inside 0.3 to 0.9 V, the count is sized on it, and the search stays
+       within 10 us.
+     - not built yet (``bandsel_bench`` and ``bandsel_search_time`` under
+       ``rhotank:spec:bandsel_*`` in signoff/pending)
+   * - 49
+     - At a 32 MHz reference, five decisions with their synchronisers take
+       690 to 850 ns, beyond a 300 ns closed-loop record. A band change
+       settles with a time constant near 40 ns, so a window that refuses
+       drift cannot be measured and the loop row fails.
+     - serious
+     - The loop bench runs the RTL with a 100 MHz reference and short windows
+       at tt, slow_cold and fast_hot, and compares each latched count with
+       the edges counted in the tank record while the gate was open. A
+       band-step row at freq_low sets the RTL's settling wait.
+     - ``bandstep.settle_ns`` (band_step_settling, freq_low); the bandsel_loop
+       row is not built yet (``rhotank:spec:bandsel_*`` in signoff/pending)
+   * - 50
+     - The quadrature coupling capacitors add about 50 fF differential at
+       m = 0.3, which takes band 8 at tt from 2.425 to 2.32 GHz, and the
+       intended mode sits below resonance near 2.27 GHz. Band 15 at freq_low
+       falls 43 MHz short of 2.50 GHz. vco_tank cannot be recentred without
+       moving rhotank.
+     - serious
+     - vco_qtank is a cell of its own, with its fixed capacitance cut by what
+       the coupled model says.
+     - not built yet (quad_centre_frequency, quad_coverage_low and
+       quad_coverage_high under ``rhotank:spec:quad_*`` in signoff/pending)
+   * - 51
+     - A 0.1% tank mismatch costs between Q (df/f) / m and Q (df/f) / m^2,
+       1.3 to 4.5 degrees at m = 0.3, up to three times the plan's estimate.
+       m = 0.52 would cost 91 MHz of shift, about 1 dB of phase noise and
+       29% of own-gate drive at start-up.
+     - serious
+     - m is chosen from transistor runs with one tank 0.1% high at m = 0.2,
+       0.3 and 0.4 before the tank is sized, and the model prints the phase
+       error per 0.1% of tank mismatch.
+     - not built yet (``make quad-sensitivity``, quad_phase_error_mismatch and
+       the start-up rows under ``rhotank:spec:quad_*`` in signoff/pending)
+   * - 52
+     - One flow session that holds both corners mixes their clock latencies,
+       and the flow's slack has differed from sign-off's by up to 25 ps, so a
+       hold slack of +0.010 ns can hide a real miss.
+     - moderate
+     - After routing, the flow script times each corner in its own OpenSTA
+       session with only that corner loaded and the 5% derate.
+     - not built yet (the bandsel_setup and bandsel_hold rows under
+       ``rhotank:spec:bandsel_*`` in signoff/pending)

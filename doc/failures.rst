@@ -803,6 +803,28 @@ and the phase_noise_stretch row holds with 4.8 dB. Nothing was changed for
 it. A shorter vbn inside the bias (its unit row's gate bar and the run up to
 the pin) was not tried.
 
+CI above its CPU budget
+-----------------------
+
+Run 12 of the README spent 8,113 CPU-s, of which about 7,000 went to the rows
+of signoff/rhotank.toml, against the 4,000 CPU-s that those rows may take
+beside the band-select search and the quadrature version. The cost was set
+by the step limit, not by the error control: a 17 ns duty transient at gear
+steps of 2 ps took 8,526 time points and 18.1 s at tt, and at trapezoidal
+steps of 8 ps it took 2,147 points and 6.3 s, with the duty cycle within
+0.01 points. Gear's numerical damping also lowers the frequency as the step
+grows (3.5 MHz at 5 ps at freq_low), while the trapezoidal rule stays within
+0.4 MHz of gear at 2 ps there. The benches therefore integrate with the
+trapezoidal rule at 5 ps (frequency and stress) and 8 to 10 ps (duty,
+start-up, settling), and the README (Time of CI) gives each comparison. The
+rows took 3,412 CPU-s in run 13, and 3,602 with the new band-step record.
+
+Shorter windows were tried as well and refused. A kvco record whose window
+began at 8 ns instead of 12 ns failed its drift check at slow_cold and bias
+code 0 (0.0101% between the halves of its period against 0.01%), and the
+model's transients with the same cut read 85 ppm of the 100 ppm allowed at
+slow_cold. Both keep their 12 ns.
+
 Prescaler
 ---------
 
@@ -870,3 +892,14 @@ count is exact at 1.6 GHz at all three corners. At slow_cold the extracted
 block still counts every edge at 1.8 GHz and misses counts at 2.0 GHz, which
 leaves about 12% over the bench clock and 24% over the 1.45 GHz of the
 synthesizer.
+
+Hold first checked with the count clock stopped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bench stopped div2_clk 5 ns after the gate closed, to save CPU
+time, so the 200 ns hold was simulated with a quiet input. The synthesizer's
+divider keeps running through the hold, and the gate must then block every
+edge while the synchroniser and the input gate keep switching. The clock now
+runs through the hold and 8 ns past the disable, and the count is still
+exact at the three corners. The bench takes up to 114 s a corner instead of
+about 21 s (run 13).

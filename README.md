@@ -27,14 +27,17 @@ divide-by-two.
 
 ## Results
 
-All figures below come from run 12, `.ci/run` on a clean clone of commit
-552b7ab, started with `env HOME= CI=true /usr/bin/time -v bash .ci/run`.
-It exited 0 in 22 min 49 s of wall time on an eight-core machine with nothing
-else running, with 222 tests passed, 0 violations from layout/rules.py on the
-three drawn blocks, and `SIGNOFF PASS` for every configuration in signoff/:
-rhotank (21 of 21 rows, both faults caught), vco_core, vco_bias and
-vco_buffer (their one row each, and each block's planted layout fault caught
-by LVS).
+All figures below come from run 13, `.ci/run` on a clean clone of commit
+afae496, started with `env HOME= CI=true /usr/bin/time -v bash .ci/run`.
+It exited 0 in 14 min 24 s of wall time on an eight-core machine with nothing
+else running, with 239 tests passed and 0 violations from layout/rules.py on
+the four drawn blocks. signoff ended with `SIGNOFF PASS` for vco_core,
+vco_bias, vco_buffer and vco_prescaler (their one row each, and each block's
+planted layout fault caught by LVS), and with `SIGNOFF OPEN` for rhotank: all
+24 of its built rows met and both faults caught, and open only the rows of
+the band-select logic and of the quadrature version, which are not built yet
+and stand in signoff/pending. The pushing stretch row is missed and printed,
+and as a stretch row it gates nothing.
 
 Every transistor row is simulated with the core, the bias and the buffers
 extracted from their layouts (capacitance only, fingers merged by
@@ -45,60 +48,127 @@ gives the same rows with their sources, the model's budgets and the curves.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
-| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.4251 GHz | tt | 25.1 MHz to the lower end | met |
+| centre_frequency (band 8, bias 4, 0.6 V) | 2.40 to 2.4835 GHz, typical | 2.4247 GHz | tt | 24.7 MHz to the lower end | met |
 | output_swing, reach between the rails, centre and lowest codes | at least 90% of vdd | 100% | every corner | 10 points | met |
-| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.2827 GHz | freq_high | 97 MHz | met |
-| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.6491 GHz | freq_low | 149 MHz | met |
-| band_overlap (model) | at least 5 MHz | 14.99 MHz, codes 7 and 8 | freq_low | 10.0 MHz | met |
-| kvco_min, bias codes 0, 4 and 7 | at least 40 MHz/V | 41.5 MHz/V | freq_low | 3.8% | met |
-| kvco_max, bias codes 0, 4 and 7 | at most 160 MHz/V | 109.7 MHz/V | slow_cold | 31% | met |
-| startup (band 0, bias 0, from the disabled state) | at most 50 ns | 28.56 ns (17.1 to 23.8 ns at the other corners) | freq_low | 43% (the 45 ns aim is met) | met |
+| coverage_low (band 0, 1.0 V) | at most 2.38 GHz | 2.2824 GHz | freq_high | 98 MHz | met |
+| coverage_high (band 15, 0.2 V) | at least 2.50 GHz | 2.6486 GHz | freq_low | 149 MHz | met |
+| band_overlap (model) | at least 5 MHz | 15.00 MHz, codes 7 and 8 | freq_low | 10.0 MHz | met |
+| kvco_min (band 8, bias 4) | at least 40 MHz/V | 43.0 MHz/V | freq_low | 7.5% | met |
+| kvco_max (band 8, bias 4) | at most 160 MHz/V | 109.0 MHz/V | slow_cold | 32% | met |
+| kvco_min_bias_ends (own row, bias codes 0 and 7) | at least 40 MHz/V | 41.5 MHz/V, bias 0 | freq_low | 3.8% | met |
+| kvco_max_bias_ends (own row, bias codes 0 and 7) | at most 160 MHz/V | 109.6 MHz/V, bias 0 | slow_cold | 31% | met |
+| startup (band 0, bias 0, from the disabled state) | at most 50 ns | 28.58 ns (17.1 to 23.8 ns at the other corners) | freq_low | 43% (the 45 ns aim is met) | met |
 | supply_current (band 8, bias 4, with iref) | at most 1.25 mA, typical | 1.2309 mA | tt | 1.5% | met |
 | disabled_current (own row, en at 0, band 15, without iref) | at most 10 uA, typical | 5.35 uA | tt | 47% | met |
-| frequency_settling (own row, band 0, bias 0, within 1 MHz after enable) | at most 500 ns, at freq_low | 197.5 ns | freq_low | 60% | met |
-| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 48.37 to 51.46% | freq_low, slow_cold | 3.4 points | met |
+| frequency_settling (own row, band 0, bias 0, within 1 MHz after enable) | at most 500 ns, at freq_low | 200.0 ns | freq_low | 60% | met |
+| band_step_settling (band 7 to 8 and back while running, bias 0, within 1 MHz) | at most 250 ns, at freq_low | 75.5 ns (71.5 ns for the step back) | freq_low | 70% | met |
+| duty_min and duty_max, 10 mismatch samples, centre and lowest codes | 45 to 55% | 48.37 to 51.44% | freq_low, slow_cold | 3.4 points | met |
 | phase_noise (model estimate) | at most -100 dBc/Hz | -112.8 dBc/Hz | fast_hot | 12.8 dB | met |
-| model_agreement (model against transistors, centre codes) | at most 1.5% | 0.77% | fast_hot | 0.73 points | met |
+| model_agreement (model against transistors, centre codes) | at most 1.5% | 0.79% | fast_hot | 0.71 points | met |
 | device_stress (own row, band 15, bias 7) | at most 1.5 V | 1.486 V | fast_hot | 1.0% | met |
-| duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss, 1.08 V, -40 C, bcs passives, 10 samples) | 45 to 55% | 48.12 to 51.65% | freq_high at 1.08 V | 3.1 points | met |
-| startup_mismatch (own row, 10 samples) | at most 50 ns | 33.76 ns (27.62 to 33.76) | freq_low | 32% | met |
-| startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low) | at most 50 ns | 33.30 and 43.73 ns | freq_low | 12.5% | met |
+| duty_min_low_supply_bcs and duty_max_low_supply_bcs (own rows, ss, 1.08 V, -40 C, bcs passives, 10 samples) | 45 to 55% | 48.12 to 51.63% | freq_high at 1.08 V | 3.1 points | met |
+| startup_mismatch (own row, 10 samples) | at most 50 ns | 33.31 ns (27.63 to 33.31) | freq_low | 33% | met |
+| startup_iref_45 and startup_iref_40 (own rows, iref 10% and 20% low) | at most 50 ns | 32.85 and 43.75 ns | freq_low | 12.5% | met |
 | phase_noise_stretch (model estimate) | at most -108 dBc/Hz | -112.8 dBc/Hz | fast_hot | 4.8 dB | met, stretch |
-| pushing (stretch) | at most 15 MHz/V | 17.1 to 49.4 MHz/V | freq_high | | missed, stretch |
+| pushing (stretch) | at most 15 MHz/V | 17.0 to 49.3 MHz/V | freq_high | | missed, stretch |
 | core_coverage_high (signoff/vco_core.toml, band 15, 0.2 V) | at least 2.50 GHz | 2.6491 GHz | freq_low | 149 MHz | met |
 | bias_startup (signoff/vco_bias.toml, vbn within 1% after enable, bias code 0) | at most 50 ns | 39.29 ns | slow_cold | 21% | met |
 | buffer_duty_error (signoff/vco_buffer.toml, one buffer into one divider, 10 samples) | at most 5 points | 2.44 points | slow_cold | 2.6 points | met |
+| prescaler_count (signoff/vco_prescaler.toml, 1.6 GHz count read after a 200 ns hold) | exactly 0 counts | 0 counts | tt, slow_cold, fast_hot | exact | met |
 
-Eight rows moved by more than a tenth of their margin when the bias and the
-buffers were drawn; Design failures (Rows on the drawn bias and buffers)
-gives each shift and its cause. Other figures of run 12: the C-V centre vc
-lies at 0.583 to 0.629 V (kvco bench), the tuning range at band 8 is 58.7 to
-65.3 MHz over 0.2 to 1.0 V, the model's frequency is 0.03 to 0.77% above the
-transistors', and each drawn block passes the kit's KLayout DRC with zero
-errors and matches its schematic in LVS. The planted faults were caught:
+Other figures of run 13: the C-V centre vc lies at 0.583 to 0.629 V at bias
+code 4 (kvco bench), the tuning range at band 8 is 58.7 to 65.3 MHz over 0.2
+to 1.0 V, the model's frequency is 0.05 to 0.79% above the transistors', the
+prescaler draws 438 uA at tt while it counts a 1.6 GHz clock and 8.5 nA once
+disabled, and each drawn block passes the kit's KLayout DRC with zero errors
+and matches its schematic in LVS. The planted faults were caught:
 bias_base_array (the reference diode's base drawn with four units) on
 supply_current, bank_bit2_five_units (bit 2 of the bank drawn with five
 units) on band_overlap, and by LVS bank_unit_via (a via left out under one
-bank unit), unit_gate_open (a unit of the bias row with its gate left open)
-and feedback_resistor_open (a joint of the buffer's R1 left out). The
+bank unit), unit_gate_open (a unit of the bias row with its gate left open),
+feedback_resistor_open (a joint of the buffer's R1 left out) and
+pmos_riser_via (the prescaler's PMOS via stacks stopped one level short). The
 model's phase-noise budget per path and its split of pushing by cause are in
 the datasheet.
 
-The crossing runs (Crossings record), outside CI and judged by signoff on
-their own configuration, meet all 19 of their rows on the commit of run 12,
-the frequency settling at the five locked corners among them (102.9 to
-197.5 ns).
+The crossing runs of the macro (Crossings record), outside CI and judged by
+signoff on their own configuration, meet all 19 of their rows on the commit
+of run 12, before the benches moved to trapezoidal steps; they were not
+repeated on the commit of run 13. The prescaler's crossing run counts exactly
+at all 11 of its corners (Crossings record, Prescaler).
 
 ### Time of CI
 
-Run 12 took 22 min 49 s of wall time and 8,113 CPU-s (8,037.9 user and 75.2
-system) with signoff on all eight cores. signoff/rhotank.toml alone took
-about 21 min of it: 17 min for its rows and 4 min for its two faults. Its
-longest single simulations are the five kvco records, about 370 s each, and
-the 605 ns frequency settling record at freq_low. CPU time is recorded here
-and not gated. It grew from run 11's 7,179 CPU-s because the extracted bias
-and buffers add about 180 nets and 1,300 parasitic capacitors to every
-simulation of the macro.
+Run 13 took 14 min 24 s of wall time and 4,877 CPU-s (4,806.5 user and 70.0
+system) with signoff on all eight cores, against 22 min 49 s and 8,113 CPU-s
+in run 12. CPU time is recorded here and not gated. The table gives the
+seconds of each bench of signoff/rhotank.toml in run 13, as
+`python3 doc/bench_time.py build/signoff/rhotank` prints them from the files
+that each record wrote. Each record runs one single-threaded ngspice, so with
+a core for each worker these are its CPU seconds.
+
+| Bench | Records | Seconds | Longest record |
+|---|---|---|---|
+| kvco | 15 | 973 | 73 |
+| duty | 60 | 901 | 21 |
+| model | 5 | 562 | 148 |
+| startup | 15 | 261 | 22 |
+| bandstep | 1 | 190 | 190 |
+| settling | 1 | 179 | 179 |
+| pushing | 5 | 134 | 29 |
+| osc | 5 | 122 | 26 |
+| coverage | 5 | 120 | 27 |
+| stress | 5 | 105 | 23 |
+| startup_iref | 1 | 31 | 31 |
+| current | 1 | 25 | 25 |
+| rows, all | 119 | 3,602 | |
+| model (fault bank_bit2_five_units) | 5 | 539 | 147 |
+| current (fault bias_base_array) | 1 | 25 | 25 |
+
+The rows of signoff/rhotank.toml took 3,602 s, against about 7,000 s in
+run 12. The band-step record, new in run 13, took 190 s of it, and the rows
+that run 12 held took 3,412 s. The other configurations
+took 75 s (vco_core), 16 s (vco_bias), 185 s (vco_buffer) and 315 s
+(vco_prescaler). The rest of the 4,877 CPU-s went to the build, the tests
+and the layout rules. The whole of CI is held within 10,500 CPU-s, so that a
+two-core machine still finishes it within its 120 minutes.
+
+The CPU came down by cheaper records, never by fewer rows, corners or
+samples. The steady-state and start-up benches now integrate with the
+trapezoidal rule at 5 to 10 ps steps in place of gear at 2 or 4 ps. The
+kvco points at bias codes 0 and 7 moved into records of their own (two
+own rows at bias codes 0 and 7 beside the locked rows at code 4), so that no
+single run sets the wall time. Each change was compared with the steps it
+replaced at one corner, the corner where the row binds, and moved its figure
+by less than a tenth of the row's margin:
+
+| Bench | Steps | Corner | Figure | Before | After | Move | A tenth of the margin |
+|---|---|---|---|---|---|---|---|
+| osc | gear 2 ps to trapezoidal 5 ps | tt | freq_ghz | 2.4251 | 2.4247 | -0.4 MHz | 2.5 MHz |
+| coverage | gear 2 ps to trapezoidal 5 ps | freq_high | freq_low_ghz | 2.2827 | 2.2824 | -0.3 MHz | 9.7 MHz |
+| coverage | gear 2 ps to trapezoidal 5 ps | freq_low | freq_high_ghz | 2.6491 | 2.6486 | -0.5 MHz | 14.9 MHz |
+| kvco | gear 2 ps to trapezoidal 5 ps | freq_low, bias 0 | kvco_min_mhz_v | 41.529 | 41.509 | -0.020 MHz/V | 0.15 MHz/V |
+| duty | gear 2 ps to trapezoidal 8 ps | tt, 10 samples | duty_min_pct, duty_max_pct | 48.657, 49.999 | 48.650, 49.994 | -0.007, -0.005 points | 0.37, 0.50 points |
+| duty | gear 2 ps to trapezoidal 8 ps | tt at 1.08 V, 10 samples | duty_min_pct, duty_max_pct | 48.169, 50.128 | 48.162, 50.122 | -0.007, -0.006 points | 0.32, 0.49 points |
+| stress | gear 2 ps to trapezoidal 5 ps | fast_hot | vmax_v | 1.48559 | 1.48551 | -0.08 mV | 1.4 mV |
+| pushing | gear 2 ps to trapezoidal 5 ps | freq_high | pushing_mhz_v | 49.4 | 49.34 | -0.06 MHz/V | stretch row |
+| model | gear 2 ps to trapezoidal 5 ps in its four transients | fast_hot | freq_error_pct, pn_1mhz_dbc_hz, overlap_mhz | 0.7693, -112.793, 15.243 | 0.7870, -112.823, 15.260 | +0.018 points, -0.03 dB, +0.017 MHz | 0.073 points, 1.28 dB, 1.02 MHz |
+| startup | gear 4 ps to trapezoidal 10 ps | freq_low | startup_ns | 28.561 | 28.576 | +0.015 ns | 2.1 ns |
+| startup | gear 4 ps to trapezoidal 10 ps | freq_low, 10 samples | startup_ns | 33.763 | 33.308 | -0.46 ns | 1.6 ns |
+| startup_iref | gear 4 ps to trapezoidal 10 ps | freq_low | startup_iref45_ns, startup_iref40_ns | 33.30, 43.73 | 32.85, 43.75 | -0.45, +0.02 ns | 1.7, 0.63 ns |
+| settling | gear 4 ps to trapezoidal 10 ps | freq_low | freq_settle_ns | 197.53 | 200.00 | +2.5 ns | 30 ns |
+
+"Before" is run 12, or the same bench run with `signoff sim` at that corner
+on the commit of run 12's design. "After" is run 13, except for the duty
+cycle at tt and 1.08 V, which run 13 does not simulate and which `signoff
+sim` gave on the deck of run 13. The two start-up moves of about
+0.46 ns are one tank cycle, the step of the swing test. The current bench
+stays at gear steps of 2 ps, and the band-step record was written at
+trapezoidal steps of 10 ps from the start. The windows were not shortened:
+a kvco record whose window began at 8 ns instead of 12 ns was refused as
+still drifting at slow_cold and bias code 0 (0.0101% between the halves of
+its period against 0.01%), and the model's centre transients read 85 ppm of
+the 100 ppm allowed at slow_cold with the same cut, so both stay at 12 ns.
 
 ### Runs named in the documents
 
@@ -115,6 +185,7 @@ simulation of the macro.
 | 10 | `.ci/run` on a clean clone of commit f3b2480, the start-up boost, the centred buffer and the crossing rows, 49 min 42 s | 5,527 |
 | 11 | `.ci/run` on a clean clone of commit 36c0af0, the filtered vvar and the block configurations, signoff on eight cores, 20 min 21 s | 7,179 |
 | 12 | `.ci/run` on a clean clone of commit 552b7ab, the bias and the buffers drawn and extracted, 22 min 49 s | 8,113 |
+| 13 | `.ci/run` on a clean clone of commit afae496, the trapezoidal steps, the band-step row and the drawn prescaler, 14 min 24 s | 4,877 |
 
 ## Model
 
@@ -224,11 +295,28 @@ placement that the routes between the blocks are estimated from.
 
 ![vco_buffer layout](doc/vco_buffer_layout.png)
 
+The band-select prescaler is drawn by layout/vco_prescaler.tcl as one row of
+cells, 123.2 by 15.9 um.
+
+![vco_prescaler layout](doc/vco_prescaler_layout.png)
+
 Magic's extraction is capacitance only. layout/reduce.py merges the fingers
 and series resistor segments of each block into the schematic's devices, and
 every sign-off configuration simulates those netlists, which signoff compares
 with the schematics. The route resistance that the extraction leaves out is
 estimated for the core in Design failures.
+
+## Band-select prescaler
+
+vco_prescaler is the first part of a band search. Four TSPC toggle stages,
+the low bits of a frequency count, count the synthesizer's divide-by-two
+(pin div2_clk) while a gate from the reference-clock logic is open, and their
+carry clocks the standard-cell high bits. The gate is synchronised into the
+count clock's domain, the stages keep their count through a 200 ns hold with
+div2_clk still running, and the block draws only leakage while enable is 0.
+The datasheet (Band-select prescaler) gives its pins and figures, and
+signoff/vco_prescaler.toml signs it off alone on its extracted layout. The
+search logic that reads the count is not built yet.
 
 ## Set-up and use
 
@@ -240,34 +328,37 @@ other ending means something is open or failed.
 Two commands do all set-up on a fresh machine:
 
 ```
-make sim     # installs the Python packages, netlists the leaves, draws and extracts the three blocks, runs the VCO at typical
+make sim     # installs the Python packages, netlists the leaves, draws and extracts the four blocks, runs the VCO at typical
 make test    # installs the Python packages and runs the measurement, model, layout-rule and reduction tests
 ```
 
 `make sim` prints the centre frequency and output swing (osc bench) and the
 supply and disabled currents (current bench). `make check` runs the sign-off
-of the macro, `make layout` draws the three blocks (build/gds/) and makes
-their reduced extracted netlists, `make plot` redraws the three layout
+of the macro, `make layout` draws the four blocks (build/gds/) and makes
+their reduced extracted netlists, `make plot` redraws the four layout
 pictures in doc/, `make plots RUN="run N"` redraws the datasheet curves from
-the last sign-off run (it installs matplotlib), and `make crossings` runs the
-crossing cases of the Crossings record, which CI does not run, with
+the last sign-off run, and `make crossings` runs the crossing cases of the
+Crossings record, which CI does not run, with
 `signoff run -j $(nproc) crossings/rhotank_crossings.toml` (`WORKERS=2` runs
-two simulations at a time). `.ci/run` does what CI does: it builds
-everything, runs the tests, measures the two layout rules of layout/rules.py
-on the three GDS (`make rules`), and runs `signoff run -j $(nproc)` on every
-configuration in signoff/ (rhotank, vco_core, vco_bias and vco_buffer). Open
-items are listed in `signoff/pending`.
+two simulations at a time). The prescaler's crossings run with
+`signoff run -j $(nproc) crossings/vco_prescaler_crossings.toml`. `.ci/run`
+does what CI does: it builds everything, runs the tests, measures the two
+layout rules of layout/rules.py on the four GDS (`make rules`), and runs
+`signoff run -j $(nproc)` on every configuration in signoff/ (rhotank,
+vco_core, vco_bias, vco_buffer and vco_prescaler). Open items are listed in
+`signoff/pending`, which CI prints. `python3 doc/bench_time.py
+build/signoff/rhotank` prints the seconds that each bench of a run took.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | xschem leaves: vco_pair, vco_tank, vco_bias, vco_buffer |
+| cells/ | xschem leaves: vco_pair, vco_tank, vco_bias, vco_buffer, vco_prescaler |
 | spice/ | vco_core (the drawn cell), the inductor model, the rhotank macro |
-| layout/ | the Magic scripts of the three blocks and their shared primitives, the resistor-marker fix, the netlist reduction, the layout-rule script and the layout picture script |
-| bench/ | testbenches of the macro, of the core and of the bias and buffer alone (bias.sp, buffer.sp); bench/blocks holds the design testbenches of the blocks, bench/loads the TSPC divider |
-| crossings/ | the crossing configuration and its decks, outside CI |
+| layout/ | the Magic scripts of the four blocks and their shared primitives, the resistor-marker fix, the netlist reduction, the layout-rule script and the layout picture script |
+| bench/ | testbenches of the macro, of the core, and of the bias, buffer and prescaler alone (bias.sp, buffer.sp, prescaler.sp); bench/loads holds the TSPC divider |
+| crossings/ | the crossing configurations of the macro and the prescaler and their decks, outside CI |
 | rhotank/ | measurement code used by the benches and the block benches, and the model |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | measurement, model, layout-rule and reduction tests, and planted faults (patches applied to a copy) |
-| doc/ | datasheet with its curves and their script, design review table, design failures, crossings record and the layout picture |
+| doc/ | datasheet with its curves and their script, design review table, design failures, crossings record, the layout pictures and the bench time script |
